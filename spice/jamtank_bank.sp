@@ -1,0 +1,46 @@
+* jamtank_bank: 3-bit binary cap_cmim bank with nmos switches
+
+* one lsb branch: mim, switch, mim, with its bias resistors
+.subckt jamtank_bank_unit tankp tankn gate bias vss
+xcp tankp drain cap_cmim w=7.75u l=7.75u
+xcn source tankn cap_cmim w=7.75u l=7.75u
+
+* 24u keeps the branch q above 40 at the lowest band
+xsw drain gate source vss sg13_lv_nmos w=24u l=0.13u ng=8
+
+* 20k keeps the off-state loss small beside the 90 fF branch
+xrd drain bias vss rppd w=0.5u l=38u
+xrs source bias vss rppd w=0.5u l=38u
+.ends jamtank_bank_unit
+
+* per-bit bias: vss when on, divider (about vdd/2) when off
+.subckt jamtank_bank_bias bit divider bias vss
+xup bias bit divider divider sg13_lv_pmos w=0.5u l=0.13u
+xdown bias bit vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends jamtank_bank_bias
+
+.subckt jamtank_bank vdd vss bias_en b0 b1 b2 tankp tankn
+
+* off-state divider, cut in power-down
+xrtop vdd divider vss rppd w=0.5u l=115u
+xrbot divider foot vss rppd w=0.5u l=115u
+xfoot foot bias_en vss vss sg13_lv_nmos w=1u l=0.13u
+
+xbias0 b0 divider bias0 vss jamtank_bank_bias
+xbias1 b1 divider bias1 vss jamtank_bank_bias
+xbias2 b2 divider bias2 vss jamtank_bank_bias
+
+* lsb
+xu0 tankp tankn b0 bias0 vss jamtank_bank_unit
+
+* 2 lsb
+xu1a tankp tankn b1 bias1 vss jamtank_bank_unit
+xu1b tankp tankn b1 bias1 vss jamtank_bank_unit
+
+* msb, 4 lsb
+xu2a tankp tankn b2 bias2 vss jamtank_bank_unit
+xu2b tankp tankn b2 bias2 vss jamtank_bank_unit
+xu2c tankp tankn b2 bias2 vss jamtank_bank_unit
+xu2d tankp tankn b2 bias2 vss jamtank_bank_unit
+
+.ends jamtank_bank
