@@ -67,7 +67,7 @@ Figures are from `signoff sim signoff/jamtank.toml BENCH --corner CORNER` on the
 | Largest terminal-pair voltage of core and bank switches (V) | at most 1.5 (own row) | 1.22 | 1.15 | 1.21 | 1.34 | 1.34 | band |
 | Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 167 | 34 | 39 | 296 | 295 | band |
 
-With eight fixed-seed mismatch samples, that CI run gave a worst start-up margin of 2.51 at slow and a worst supply current of 4.29 mA at tt (schematic). The coverage bench puts the bands at 2.257 to 2.610 GHz at tt, 2.216 to 2.579 GHz at slow and 2.296 to 2.632 GHz at fast_cold. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench). Power-down at the stretch limit of 0.2 uA is missed at fast (0.39 uA), and the phase-noise stretch limit of -118 dBc/Hz is missed everywhere. Stretch rows gate nothing.
+With eight fixed-seed mismatch samples, the CI run of .ci/run on 2026-12-23 gave a worst start-up margin of 2.51 at slow and a worst supply current of 4.29 mA at tt (schematic). The coverage bench puts the bands at 2.257 to 2.610 GHz at tt, 2.216 to 2.579 GHz at slow and 2.296 to 2.632 GHz at fast_cold. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench). Power-down at the stretch limit of 0.2 uA is missed at fast (0.39 uA), and the phase-noise stretch limit of -118 dBc/Hz is missed everywhere. Stretch rows gate nothing.
 
 Not yet met or not yet built, and listed in signoff/pending: the phase-noise row, the model's agreement with the transistors (no model yet), the sequencer testbench, reset test and flow rows (not built yet), and the layout with every extracted re-run.
 
