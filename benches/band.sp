@@ -5,6 +5,7 @@ jamtank band: frequency, kvco, amplitudes and stress over the tune span at one b
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}
+vsettle settle_in 0 0
 vcore core_in 0 {vdd}
 vtune_src tune_in 0 0.6
 

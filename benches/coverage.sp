@@ -4,6 +4,7 @@ jamtank coverage: band edges at vtune 0.2 V and 1.0 V for all eight band codes
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}
+vsettle settle_in 0 0
 vcore core_in 0 {vdd}
 vb0 b0_in 0 0
 vb1 b1_in 0 0

@@ -1,7 +1,8 @@
 * jamtank_harness: the macro with its bench drivers, tune source, reference sink and prescaler load
-* a deck sets the macro supply vdd and the inputs bias_in, core_in, b0_in, b1_in, b2_in and tune_in
+* a deck sets the macro supply vdd and the inputs bias_in, settle_in, core_in, b0_in, b1_in, b2_in and tune_in
 
 .include spice/jamtank.sp
+.include spice/jamtank_oscillator.sp
 .include spice/jamtank_coil.sp
 .include benches/jamtank_prescaler.sp
 .include benches/jamtank_iref_sink.sp
@@ -14,6 +15,7 @@
 vbench_supply vbench 0 {vdd}
 
 xdbias vbench 0 bias_in bias_en jamtank_driver
+xdsettle vbench 0 settle_in settle jamtank_driver
 xdcore vbench 0 core_in core_en jamtank_driver
 xdb0 vbench 0 b0_in b0 jamtank_driver
 xdb1 vbench 0 b1_in b1 jamtank_driver
@@ -21,6 +23,6 @@ xdb2 vbench 0 b2_in b2 jamtank_driver
 xtune tune_in vtune 0 jamtank_tune_source
 xsink vbench 0 iref jamtank_iref_sink
 
-xdut vdd 0 iref vtune b0 b1 b2 bias_en core_en lop lon jamtank
+xdut vdd 0 iref vtune b0 b1 b2 bias_en settle core_en lop lon jamtank
 xload vbench 0 lop lon load_tail jamtank_prescaler
 xnoise xdut.tankp xdut.tankn jamtank_tank_noise

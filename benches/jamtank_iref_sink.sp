@@ -1,7 +1,7 @@
-* jamtank_iref_sink: bench nmos mirror that sinks the 50 uA reference
+* jamtank_iref_sink: bench nmos mirror that sinks the 250 uA reference
 
 .subckt jamtank_iref_sink vdd vss out
-iref vdd ref 50u
-xref ref ref vss vss sg13_lv_nmos w=4u l=1u ng=2
-xout out ref vss vss sg13_lv_nmos w=4u l=1u ng=2
+iref vdd ref 250u
+xref ref ref vss vss sg13_lv_nmos w=20u l=1u ng=10
+xout out ref vss vss sg13_lv_nmos w=20u l=1u ng=10
 .ends jamtank_iref_sink

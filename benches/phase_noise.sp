@@ -5,6 +5,7 @@ jamtank phase_noise: leeson estimate at 1 MHz from .noise, .ac and transient amp
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}
+vsettle settle_in 0 0
 vcore core_in 0 {vdd}
 vtune_src tune_in 0 0.6 ac 0
 

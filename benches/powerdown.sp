@@ -4,6 +4,7 @@ jamtank powerdown: supply current with bias_en and core_en low, band codes 000 a
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 0
+vsettle settle_in 0 0
 vcore core_in 0 0
 vb0 b0_in 0 0
 vb1 b1_in 0 0

@@ -4,6 +4,7 @@ jamtank startup: small-signal negative conductance of the core over tank loss, b
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}
+vsettle settle_in 0 0
 vcore core_in 0 {vdd}
 vb0 b0_in 0 {vdd}
 vb1 b1_in 0 {vdd}

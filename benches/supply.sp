@@ -4,6 +4,7 @@ jamtank supply: supply current while oscillating, band 011, vtune 0.6 V
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}
+vsettle settle_in 0 0
 vcore core_in 0 {vdd}
 vb0 b0_in 0 {vdd}
 vb1 b1_in 0 {vdd}

@@ -1,22 +1,7 @@
-* jamtank: oscillator group and top level
+* jamtank: top level
 
-.subckt jamtank_oscillator vdd vss iref vtune b0 b1 b2 bias_en core_en tankp tankn ibuf
-xtail vdd vss iref bias_en core_en tail ibuf ivar jamtank_tail
-xcore vdd tail tankp tankn jamtank_core
-xbank vdd vss bias_en b0 b1 b2 tankp tankn jamtank_bank
-xvar vdd vss ivar vtune tankp tankn jamtank_varactor
-
-* fixed tank capacitance, differential
-xcfix tankp tankn cap_cmim w=15.85u l=15.85u
-
-* estimated tank wiring
-xcwp tankp vss cparasitic c=40f
-xcwn tankn vss cparasitic c=40f
-xcwt tail vss cparasitic c=30f
-.ends jamtank_oscillator
-
-.subckt jamtank vdd vss iref vtune b0 b1 b2 bias_en core_en lop lon
-xosc vdd vss iref vtune b0 b1 b2 bias_en core_en tankp tankn ibuf jamtank_oscillator
+.subckt jamtank vdd vss iref vtune b0 b1 b2 bias_en settle core_en lop lon
+xosc vdd vss iref vtune b0 b1 b2 bias_en settle core_en tankp tankn ibuf jamtank_oscillator
 xcoil tankp tankn vss jamtank_coil
 xbuf vdd vss ibuf tankp tankn lop lon jamtank_buffer
 

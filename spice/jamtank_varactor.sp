@@ -1,14 +1,32 @@
-* jamtank_varactor: coupled pmos varactors on staggered taps
+* jamtank_varactor: coupled pmos varactors on staggered, filtered taps
 
-.subckt jamtank_varactor vdd vss ivar vtune tankp tankn
+.subckt jamtank_varactor vdd vss ivar settle vtune tankp tankn
 
-* tap string, 50 uA from the tail: 0.6 V and 0.3 V, independent of vdd
-xrtap_hi ivar tap_mid vss rppd w=1u l=23.1u
-xrtap_lo tap_mid vss vss rppd w=1u l=23.1u
+* settle inverter
+xsip settle_n settle vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsin settle_n settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* tap bypass
-xcbyp_hi ivar vss cap_cmim w=50u l=50u
-xcbyp_mid tap_mid vss cap_cmim w=50u l=50u
+* tap string, 200 uA from the tail: 0.6 V and 0.3 V, independent of vdd
+xrtap_hi ivar string_mid vss rppd w=2u l=11.5u
+xrtap_lo string_mid vss vss rppd w=2u l=11.5u
+
+* tap filters, 18 kHz, shorted while settle is high so that the taps charge in the bias phase
+xrf_hi ivar tap_hi vss rhigh w=0.5u l=50.1u b=9
+xbyp_hin ivar settle tap_hi vss sg13_lv_nmos w=4u l=0.13u
+xbyp_hip ivar settle_n tap_hi vdd sg13_lv_pmos w=4u l=0.13u
+xcf_hi0 tap_hi vss cap_cmim w=28u l=28u
+xcf_hi1 tap_hi vss cap_cmim w=28u l=28u
+xcf_hi2 tap_hi vss cap_cmim w=28u l=28u
+xcf_hi3 tap_hi vss cap_cmim w=28u l=28u
+xcf_hi4 tap_hi vss cap_cmim w=28u l=28u
+xrf_mid string_mid tap_mid vss rhigh w=0.5u l=50.1u b=9
+xbyp_midn string_mid settle tap_mid vss sg13_lv_nmos w=4u l=0.13u
+xbyp_midp string_mid settle_n tap_mid vdd sg13_lv_pmos w=4u l=0.13u
+xcf_mid0 tap_mid vss cap_cmim w=28u l=28u
+xcf_mid1 tap_mid vss cap_cmim w=28u l=28u
+xcf_mid2 tap_mid vss cap_cmim w=28u l=28u
+xcf_mid3 tap_mid vss cap_cmim w=28u l=28u
+xcf_mid4 tap_mid vss cap_cmim w=28u l=28u
 
 * segment on vss, transition near vtune = |vth|. It carries the low end of the span at slow, where
 * |vth| is highest, so it is the largest and its 470 fF series cap passes the most swing to its gate.
@@ -34,7 +52,7 @@ xv2p vtune gate2p vtune vtune sg13_lv_pmos w=28u l=0.5u ng=14
 xv2n vtune gate2n vtune vtune sg13_lv_pmos w=28u l=0.5u ng=14
 
 * gate bias, 3 kOhm, because its noise sees the whole kvco
-xrg2p ivar gate2p vss rppd w=1u l=11.5u
-xrg2n ivar gate2n vss rppd w=1u l=11.5u
+xrg2p tap_hi gate2p vss rppd w=1u l=11.5u
+xrg2n tap_hi gate2n vss rppd w=1u l=11.5u
 
 .ends jamtank_varactor
