@@ -16,17 +16,17 @@ ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
 * 0.15 and 1.05 V lie outside the span, so the slope at both ends can be taken
 setplot new
 set table = $curplot
-let vtune = vector(13)
-let freq_hz = vector(13)
-let tank_vpp = vector(13)
-let lo_vpp = vector(13)
+let vtune = vector(64)
+let freq_hz = vector(64)
+let tank_vpp = vector(64)
+let lo_vpp = vector(64)
 let n = 0
 let tank_vpp_min = 1e9
 let lo_vpp_min = 1e9
 let stress_v = 0
 let load_margin_mv = 1e9
 
-foreach vt 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 1.0 1.05
+foreach vt 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05
   alter vtune_src dc = $vt
   op
   let vdsat = @n.xload.xtail.nsg13_lv_nmos[vdss]
@@ -74,6 +74,11 @@ foreach vt 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 1.0 1.05
 end
 
 setplot $table
+let last = n - 1
+let vtune = vtune[0,last]
+let freq_hz = freq_hz[0,last]
+let tank_vpp = tank_vpp[0,last]
+let lo_vpp = lo_vpp[0,last]
 set wr_singlescale
 set wr_vecnames
 wrdata points.txt freq_hz tank_vpp lo_vpp

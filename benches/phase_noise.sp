@@ -18,7 +18,11 @@ itest xdut.tankn xdut.tankp dc 0 ac 1
 * probe current into the tail node, zero but in the tail sensitivity run
 iprobe 0 xdut.xosc.tail dc 0 ac 0
 
+* probe current across one core device, as its own noise flows, zero but in the core sensitivity run
+icore xdut.xosc.tail xdut.tankp dc 0
+
 .control
+set filetype = ascii
 op
 let supply = v(vdd)
 set high = "$&supply"
@@ -27,9 +31,9 @@ destroy all
 let point = 0
 foreach vt 0.2 0.6 1.0
 
-  * noise at 1 MHz on the varactor controls and on the tail node, at the balanced point
+  * noise at 1 MHz on the varactor controls, at the balanced point
   alter vtune_src dc = $vt
-  foreach node vtune xdut.xosc.xvar.gate0p xdut.xosc.xvar.gate1p xdut.xosc.xvar.gate2p xdut.xosc.tail
+  foreach node vtune xdut.xosc.xvar.gate0p xdut.xosc.xvar.gate1p xdut.xosc.xvar.gate2p
     noise v($node) vtune_src lin 1 1meg 1meg
     let density = onoise_spectrum
     set vn_$node = "$&density"
@@ -37,16 +41,23 @@ foreach vt 0.2 0.6 1.0
   end
   let gate_worst = max(max($vn_xdut.xosc.xvar.gate0p, $vn_xdut.xosc.xvar.gate1p), $vn_xdut.xosc.xvar.gate2p)
 
+  * every device's part of the tail node noise, split into the tail's parts by scripts/tail_noise.py
+  let point = point + 1
+  set number = "$&point"
+  noise v(xdut.xosc.tail) vtune_src lin 1 1meg 1meg 1
+  setplot noise1
+  write tailnoise_$number
+  destroy all
+
   * tail node impedance, so that its noise voltage becomes the tail noise current
   alter iprobe ac = 1
   ac lin 1 1meg 1meg
   let ztail = mag(v(xdut.xosc.tail))
-  let tail_noise = $vn_xdut.xosc.tail / ztail
-  set tail_noise = "$&tail_noise"
+  set ztail = "$&ztail"
   destroy all
   alter iprobe ac = 0
 
-  * carrier, its neighbours in tune voltage, and 150 uA more tail current
+  * carrier, its neighbours in tune voltage, 150 uA more tail current, and 150 uA across a core device
   alter vtune_src dc = $vt
   tran 8p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
@@ -89,8 +100,19 @@ foreach vt 0.2 0.6 1.0
   destroy all
   alter iprobe dc = 0
 
+  alter icore dc = 150u
+  tran 8p 23n 0 8p
+  let tank = v(xdut.tankp) - v(xdut.tankn)
+  meas tran tstart when tank=0 rise=1 from=12n
+  meas tran tstop when tank=0 rise=21 from=12n
+  let freq = 20 / (tstop - tstart)
+  set f_core = "$&freq"
+  destroy all
+  alter icore dc = 0
+
   let kvco = -($f_high - $f_low) / 0.1
   let ktail = ($f_tail - $f_centre) / 150u
+  let kcore = ($f_core - $f_centre) / 150u
 
   * passive tank with the tail off: conductance and susceptance slope at the carrier
   alter vcore dc = 0
@@ -113,8 +135,6 @@ foreach vt 0.2 0.6 1.0
   set inoise = "$&inoise"
   destroy all
 
-  let point = point + 1
-  set number = "$&point"
   set file = leeson_$number
   echo "f0_hz = $f_centre" > $file
   echo "q_loaded = $q" >> $file
@@ -126,8 +146,9 @@ foreach vt 0.2 0.6 1.0
   echo "fm_tune_density = $vn_vtune" >> $file
   echo "fm_gatebias_gain = $&kvco" >> $file
   echo "fm_gatebias_density = $&gate_worst" >> $file
-  echo "fm_tail_gain = $&ktail" >> $file
-  echo "fm_tail_density = $tail_noise" >> $file
+  echo "tail_impedance_ohm = $ztail" > tail_$number
+  echo "tail_gain_hz_per_a = $&ktail" >> tail_$number
+  echo "core_gain_hz_per_a = $&kcore" >> tail_$number
 end
 .endc
 .end

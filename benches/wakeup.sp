@@ -3,6 +3,8 @@ jamtank wakeup: enable to ready with the sequencer co-simulated, band 111, vtune
 .include benches/jamtank_harness.sp
 .include benches/jamtank_wake_logic.sp
 
+.param steady_state=0
+
 vsupply vdd 0 {vdd}
 vb0 b0_in 0 {vdd}
 vb1 b1_in 0 {vdd}
@@ -17,16 +19,35 @@ rreset reset_source rst_n 50
 venable enable_source 0 pwl(0 0 50n 0 50.2n {vdd})
 renable enable_source en 50
 
-* the sequencer drives the enables through the harness drivers
-xwake vbench 0 clk_ref rst_n en bias_in core_in ready jamtank_wake_logic
+* A VVP run can't serve a second analysis, so the steady-state run leaves the sequencer
+* out and holds the enables from the operating point, with a kick of 0.2 pC across the tank.
+.if (steady_state == 0)
+xwake vbench 0 clk_ref rst_n en bias_in settle_in core_in ready jamtank_wake_logic
 cready ready 0 20f
+.else
+vbias bias_in 0 {vdd}
+vsettle settle_in 0 0
+vcore core_in 0 {vdd}
+ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
+.endif
 
 .control
-save v(xdut.tankp) v(xdut.tankn) v(en) v(core_en) v(ready)
-tran 8p 700n 0 8p
+* wake-up from en, at 16 ps steps, since the envelope and not the exact frequency is wanted here
+save v(xdut.tankp) v(xdut.tankn) v(en) v(settle) v(core_en) v(ready) i(l.xdut.xcoil.lp) i(l.xdut.xcoil.ln)
+tran 16p 700n 0 16p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
+let icoil = i(l.xdut.xcoil.lp) + i(l.xdut.xcoil.ln)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt vdiff en core_en ready
+wrdata wake.txt vdiff en settle core_en ready icoil
+
+* steady state
+alterparam steady_state=1
+reset
+save v(xdut.tankp) v(xdut.tankn) i(l.xdut.xcoil.lp) i(l.xdut.xcoil.ln)
+tran 8p 40n 0 8p
+let vdiff = v(xdut.tankp) - v(xdut.tankn)
+let icoil = i(l.xdut.xcoil.lp) + i(l.xdut.xcoil.ln)
+wrdata steady.txt vdiff icoil
 .endc
 .end

@@ -47,12 +47,37 @@ The first prescaler copy (8 um pair, 20 um tail) left its tail only 7 mV above i
 Phase noise far above the limit
 -------------------------------
 
-The phase_noise bench gives -94.7 to -95.4 dBc/Hz at 1 MHz at band 000 and -96.9 to -99.2 dBc/Hz at band 111 over the five corners, against the limit of -112 dBc/Hz. The tank term is -117.2 to -120.6 dBc/Hz and is not the cause. Two terms dominate, and both come from the 50 uA reference and its mirror of ratio 60.
+The first cut gave -94.7 to -95.4 dBc/Hz at 1 MHz at band 000 and -96.9 to -99.2 dBc/Hz at band 111 over the five corners (phase_noise bench, schematic), against the limit of -112 dBc/Hz. Two terms dominated, and both came from the 50 uA reference and its mirror of ratio 60. The tail term came from a 150 uA step of tail current moving the frequency by -27 to -42 MHz/mA, with about 0.59 nA/rtHz into the tail node at 1 MHz. The gate-bias term came from the taps, which were made by a mirror leg's current in an rppd string, so that their relative noise was that of the reference current. Moving the core wells from the tail node to vdd left the sensitivity at -30.5 MHz/mA (an analysis run at tt and band 111, not kept), so the cause is the amplitude dependence of the core and varactor capacitance, not the drain-to-well junctions.
 
-- The tail term. A 150 uA step of tail current moves the frequency by -27 to -42 MHz/mA at tt, and the noise current into the tail node at 1 MHz is about 0.59 nA/rtHz, which alone gives -95.0 to -100.4 dBc/Hz. Moving the core wells from the tail node to vdd left the sensitivity at -30.5 MHz/mA (an analysis run at tt and band 111, not kept), so the cause is the amplitude dependence of the core and varactor capacitance, not the drain-to-well junctions.
-- The gate-bias term. The taps are made by the mirror current in an rppd string, so their relative noise is that of the reference current, whatever the string resistance. Their 3.75 pF bypass corners at several MHz and does not help at 1 MHz. The term is -100.3 to -111.8 dBc/Hz, worst at vtune 0.6 V. With the taps made quiet (an analysis run with 10 nF ideal bypass, not kept), it fell below -128 dBc/Hz.
+Three attempts followed, each run with the phase_noise bench on the schematic.
 
-Filtering either path at 1 MHz needs a time constant of several hundred ns, which does not fit the 125 ns that the wake-up sequence gives the bias. The fix that is planned is a filter on the mirror gate line that is bypassed until core_en rises, a series switch in the tail drain in place of pulling the tail gate to vdd, and a larger reference current with a lower mirror ratio. None of these is built yet, so the row stays in signoff/pending.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst pn_1mhz (dBc/Hz)
+   * - 1
+     - Reference raised to 250 uA with a mirror ratio of 12, tail 1200/1 um switched in its source, 20 kHz RC filter on the mirror's gate line and 18 kHz filters on the taps, all bypassed while settle is high. The bench split the tail node noise by device and found that most of it was the pair's own flicker noise, which the first cut had counted as tail current. That part was given its own term, pn_fm_core, with its own measured sensitivity (about +30 MHz/mA, nearly the tail's with the sign reversed).
+     - -111.8 at fast, band 000, 0.2 V (missed). Without the core term -115.1.
+   * - 2
+     - Core pair 192/0.24 um in place of 192/0.2 um, fixed cap_cmim reduced to keep the bands (an analysis run, not kept)
+     - -111.5 at fast, band 000 (no gain)
+   * - 3
+     - A 2 pF cap_cmim tail capacitor from the tail node to vss. In transients at fast, band 000, it lowers df/dI from 32.9 to 18.6 MHz/mA and raises the amplitude by 5%, while 6 pF gives 20.4 MHz/mA and an ideal tail source 48.8 MHz/mA.
+     - -113.3 at tt, band 000 (met)
+
+The tail capacitor lowers every FM term that passes through the tail current, the pair's flicker noise above all. The tank term (-117 to -119.6 dBc/Hz) and the tune source's term at the steepest point (-121.6) are now the largest parts of the sum. The whole set of corners on the extracted layout is in the README.
+
+Tail gate leakage limits the filter resistor
+--------------------------------------------
+
+At fast the 1200/1 um tail gate leaks about 8 nA (an operating-point run of the device alone), so the gate-line filter resistor shifts the tail gate by the leakage times its value once settle opens, and the tail current settles to a value a few percent away from the one the bypassed mirror set. The rhigh is therefore 0.8 MOhm and not the several MOhm that noise alone would prefer, and 20 pF of cap_cmim make up the filter capacitance. The tail current error at ready is held by its own row.
+
+Tail switch in the source
+-------------------------
+
+A 240/0.13 um switch in the tail's drain path dropped 211 mV at slow_cold (operating point of tail and switch alone), because its gate-source voltage is only the tail's drain voltage. The switch sits in the tail's source instead, where it sees the whole supply and drops 33 mV. The reference diode has a copy of the switch, always on, in its own source, so that the mirror ratio holds to 0.5%.
 
 Planted fault missed by the start-up margin
 -------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3, which are entered at the end with what this release did with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -65,15 +65,60 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - C1
      - Tail-current noise, multiplied by the mirror ratio of 60, reaches the frequency through the amplitude-dependent capacitance and was not in the phase-noise sum.
      - high
-     - The phase_noise bench measures the frequency change for a 5% step of the reference current and adds the mirror gate-line noise, reference device and bench sink included, as FM through it. The term turned out to dominate, because the varactor taps are fed from the same mirror.
-     - phase_noise bench, term pn_fm_reference
+     - The phase_noise bench measures df/dI_tail with a 150 uA probe step into the tail node and adds the tail current noise through it. The term dominated the first cut, because the varactor taps were fed from the same mirror. The tail term is now printed in three parts (device, reference, filter), and the pair's own noise has a term of its own.
+     - phase_noise bench, terms pn_fm_tail_device, pn_fm_tail_reference, pn_fm_tail_filter and pn_fm_core
    * - C2
      - Nine tune points give slopes centred on 0.25 to 0.95 V and never the slope at 0.2 or 1.0 V, where KVCO is lowest.
      - medium
-     - The band bench has 13 points, with 0.15, 0.25, 0.95 and 1.05 V, and takes central-difference slopes exactly at 0.2 and 1.0 V as well as the slopes between points.
+     - The band bench samples 0.15 to 1.05 V in 50 mV steps and takes central-difference slopes exactly at 0.2 and 1.0 V as well as the slopes between points.
      - band bench, kvco_min and kvco_max, and tests/test_kvco.py
    * - C3
      - LU.b and the wide-line spacing rules are measured only by the stock DRC, which might not apply them.
      - medium
-     - An own measuring script of both rules will come with the layout, and the planted tie fault will be caught by it as well.
-     - not built yet, listed in signoff/pending
+     - Not taken. The sign-off's DRC runs the kit's LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR on the drawn layout, and the project writes no check that the sign-off makes. The planted tie fault shows that LU.b is applied.
+     - drc of signoff/jamtank_oscillator.toml and its fault no_bank_tie_strip
+   * - R11
+     - Band 000 at fast_cold in the first cut: the tail and gate-bias terms, both the 50 uA reference times the mirror ratio of 60, give -94.7 dBc/Hz against -112.
+     - high
+     - RC filters on the mirror's gate line and on the taps, bypassed while settle is high, a 250 uA reference with a ratio of 12, and a 2 pF tail capacitor. The attempts are recorded in doc/design_notes.rst.
+     - phase_noise bench at five corners and both bands, every term printed
+   * - R12
+     - A 25 mV grid at band 000 and fast_cold finds a KVCO peak of 123.0 MHz/V that the 13-point grid reads as 119.8.
+     - medium
+     - The band bench samples 50 mV steps with the points outside both ends kept. A 25 mV grid at the worst case is a make target (band-fine).
+     - band bench, kvco_max, and the record of make band-fine
+   * - R13
+     - Coverage margin, KVCO peak, device stress and the prescaler copy's tail all have thin margins on the schematic, and drawn wiring moves the bands down.
+     - medium
+     - The bands are re-centred with the fixed cap_cmim on the extracted netlist, and every row of signoff/jamtank.toml runs on the extracted group.
+     - every row of signoff/jamtank.toml on the extracted group
+   * - R14
+     - The drawn group shared its file with the top level, so LVS would read two subcircuits.
+     - low
+     - spice/jamtank_oscillator.sp holds the group alone, without estimated wire loads.
+     - lvs of signoff/jamtank_oscillator.toml
+   * - R15
+     - Opening the filter bypass at core_en leaves the tail's own channel charge on the filter, and the tail current 11 to 24% high at ready.
+     - high
+     - The sequencer's settle output opens the bypass two clock cycles after core_en, so the reference diode absorbs the charge first.
+     - wakeup bench, tail_current_error_pct with its own row of at most 5%
+   * - R16
+     - A final amplitude taken from the end of the 700 ns record cannot see an error that decays over microseconds, so 14% at ready reads 0.35%.
+     - high
+     - The final amplitude and tail current come from a separate steady-state run in the wakeup bench that starts at the operating point with the filters settled and settle low.
+     - wakeup bench, and tests/test_wakeup.py with an envelope that steps by 14% and decays over 8 us
+   * - R17
+     - A filter resistor of 530 kOhm on 15 pF leaves 27 pA/rtHz in the tail, and a second-order filter 95 pA/rtHz.
+     - high
+     - First-order filters only. The gate-line rhigh is 0.8 MOhm, the largest that the tail gate's leakage allows, with 20 pF of cap_cmim beside the tail's own 9 pF.
+     - phase_noise bench, pn_fm_tail_filter
+   * - R18
+     - The specification asks for an own script that measures LU.b and the wide-line spacing.
+     - high
+     - Not taken. The sign-off's DRC runs the kit's LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR on every drawn layout, and the project writes no check that the sign-off makes. The script is not written, and signoff/pending says so.
+     - drc of signoff/jamtank_oscillator.toml and its fault no_bank_tie_strip
+   * - R19
+     - The first cut's 600/0.3 um tail gives 60 pA/rtHz at 1 MHz, mostly flicker, which fills the tail budget alone.
+     - high
+     - The tail is 1200/1 um, split in four for the layout, with its flicker noise at 1 MHz below its thermal noise.
+     - phase_noise bench, pn_fm_tail_device

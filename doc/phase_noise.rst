@@ -1,7 +1,7 @@
 Phase-noise estimate
 ====================
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so the phase noise of jamtank is an estimate from .noise and a Leeson fit. The phase_noise bench makes it at bands 000 and 111 and at tune voltages of 0.2, 0.6 and 1.0 V. scripts/leeson.py sums the terms, and every term is printed beside the total (pn_tank and pn_fm_NAME, in dBc/Hz).
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the phase noise of jamtank is an estimate from .noise and a Leeson fit. The phase_noise bench makes it at bands 000 and 111 and at tune voltages of 0.2, 0.6 and 1.0 V, with bias_en and core_en high and settle low, so that the bias filters are quiet as in normal operation. scripts/tail_noise.py splits the tail node noise into its sources, scripts/leeson.py sums the terms, and every term is printed beside the total (pn_tank and pn_fm_NAME, in dBc/Hz).
 
 Tank term
 ---------
@@ -15,7 +15,7 @@ at an offset df of 1 MHz.
 FM terms
 --------
 
-Each noise density at 1 MHz that moves the frequency is added as L = (K v)^2 / (2 df^2), with its own sensitivity K.
+Each noise density at 1 MHz that moves the frequency is added as L = (K x)^2 / (2 df^2), with its own sensitivity K.
 
 .. list-table::
    :header-rows: 1
@@ -27,15 +27,28 @@ Each noise density at 1 MHz that moves the frequency is added as L = (K v)^2 / (
      - noise voltage on vtune, the 10 kOhm rppd tune source included
      - local KVCO, from transients at vtune - 50 mV and vtune + 50 mV
    * - fm_gatebias
-     - largest noise voltage on the three varactor gate nodes (gate-bias rppd, tap string, the mirror current that feeds the taps)
+     - largest noise voltage on the three varactor gate nodes (gate-bias rppd and the filtered taps)
      - the same local KVCO
-   * - fm_tail
-     - noise current into the tail node, from its noise voltage over the tail node impedance at 1 MHz (mirror, reference device and bench sink included)
-     - df/dI from a transient with 150 uA more current injected into the tail node by a bench probe
+   * - fm_tail_device
+     - tail current noise from the tail device and its source switch
+     - df/dI_tail, from a transient with 150 uA more current injected into the tail node
+   * - fm_tail_reference
+     - tail current noise from the reference branch (diode, its switches, the bench sink) left after the gate-line filter
+     - the same df/dI_tail
+   * - fm_tail_filter
+     - tail current noise from the gate-line filter resistor
+     - the same df/dI_tail
+   * - fm_core
+     - low-frequency noise current of the cross-coupled pair
+     - df/dI_core, from a transient with 150 uA injected from the tail node into tankp
 
-The gate-bias term uses the whole KVCO for the worst segment. Because the segments share KVCO and each has a non-negative slope, the sum of their weighted noise cannot exceed that, so the term is an upper bound. The mirror noise that reaches the taps is counted in fm_gatebias, and the tail-node term is taken with the tap voltages free to move, so it is counted partly twice. The tail device's own noise and the core's common-mode noise are in fm_tail. Flicker noise is included only as far as .noise at 1 MHz shows it.
+The tail and core densities come from one .noise run with the tail node as output and a summary of every device's part. scripts/tail_noise.py reads the deck and the cell netlists of the run, flattens them, and sorts each device by the nets it touches: the tail device and switch touch the net between them, the filter resistors form the chain from the filtered gate line back to the diode, the reference branch touches the diode or the diode's source, and the pair is every other transistor on the tail node. Each group's voltage at the tail node is divided by the tail node impedance from .ac. Because the sorting uses nets and not device names, it works on the extracted netlist as well, where the devices are renumbered. A group that is empty or makes no noise stops the bench, so a poly resistor that the model left silent cannot pass as quiet.
+
+A noise current of the pair flows from the tail node into the tank beside the channel current, so at low frequency it takes current away from the switching pair exactly as a drop of the tail current would. The measured df/dI_core is accordingly close to -df/dI_tail. The pair's flicker noise at 1 MHz is the largest FM term of the macro.
+
+The gate-bias term uses the whole KVCO for the worst segment. Because the segments share KVCO and each has a non-negative slope, the sum of their weighted noise cannot exceed that, so the term is an upper bound. Flicker noise is included only as far as .noise at 1 MHz at the balanced point shows it, and the pair's noise there is larger than its average over a cycle, in which each device conducts for about half the period.
 
 What is left out
 ----------------
 
-Supply noise, the noise of the coil's substrate and the upconversion of low-frequency noise by the core's nonlinearity other than through the measured sensitivities are not estimated. The estimate is made on the schematic.
+Supply noise, the noise of the coil's substrate, and the upconversion of low-frequency noise other than through the measured sensitivities are not estimated.

@@ -3,14 +3,17 @@
 * one lsb branch: mim, switch, mim, with its bias resistors
 .subckt jamtank_bank_unit tankp tankn gate bias vss
 xcp tankp drain cap_cmim w=7.75u l=7.75u
-xcn source tankn cap_cmim w=7.75u l=7.75u
+xcn tankn source cap_cmim w=7.75u l=7.75u
 
 * 24u keeps the branch q above 40 at the lowest band
 xsw drain gate source vss sg13_lv_nmos w=24u l=0.13u ng=8
 
 * 20k keeps the off-state loss small beside the 90 fF branch
-xrd drain bias vss rppd w=0.5u l=38u
-xrs source bias vss rppd w=0.5u l=38u
+* each drawn as two straight halves in series
+xrd_a drain rdm vss rppd w=0.5u l=19u
+xrd_b rdm bias vss rppd w=0.5u l=19u
+xrs_a source rsm vss rppd w=0.5u l=19u
+xrs_b rsm bias vss rppd w=0.5u l=19u
 .ends jamtank_bank_unit
 
 * per-bit bias: vss when on, divider (about vdd/2) when off
@@ -22,8 +25,17 @@ xdown bias bit vss vss sg13_lv_nmos w=0.5u l=0.13u
 .subckt jamtank_bank vdd vss bias_en b0 b1 b2 tankp tankn
 
 * off-state divider, cut in power-down
-xrtop vdd divider vss rppd w=0.5u l=115u
-xrbot divider foot vss rppd w=0.5u l=115u
+* each drawn as five straight segments in series
+xrtop_1 vdd rt1 vss rppd w=0.5u l=23u
+xrtop_2 rt1 rt2 vss rppd w=0.5u l=23u
+xrtop_3 rt2 rt3 vss rppd w=0.5u l=23u
+xrtop_4 rt3 rt4 vss rppd w=0.5u l=23u
+xrtop_5 rt4 divider vss rppd w=0.5u l=23u
+xrbot_1 divider rb1 vss rppd w=0.5u l=23u
+xrbot_2 rb1 rb2 vss rppd w=0.5u l=23u
+xrbot_3 rb2 rb3 vss rppd w=0.5u l=23u
+xrbot_4 rb3 rb4 vss rppd w=0.5u l=23u
+xrbot_5 rb4 foot vss rppd w=0.5u l=23u
 xfoot foot bias_en vss vss sg13_lv_nmos w=1u l=0.13u
 
 xbias0 b0 divider bias0 vss jamtank_bank_bias

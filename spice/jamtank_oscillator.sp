@@ -6,11 +6,9 @@ xcore vdd tail tankp tankn jamtank_core
 xbank vdd vss bias_en b0 b1 b2 tankp tankn jamtank_bank
 xvar vdd vss ivar settle vtune tankp tankn jamtank_varactor
 
-* fixed tank capacitance, differential
-xcfix tankp tankn cap_cmim w=15.85u l=15.85u
+* fixed tank capacitance, two halves of opposite plates so that both tank lines see the same
+xcfixp tankp tankn cap_cmim w=11.2u l=11.2u
+xcfixn tankn tankp cap_cmim w=11.2u l=11.2u
 
-* estimated tank wiring
-xcwp tankp vss cparasitic c=40f
-xcwn tankn vss cparasitic c=40f
-xcwt tail vss cparasitic c=30f
+* the tank wiring comes from extraction of the drawn layout (layout/jamtank_oscillator.tcl)
 .ends jamtank_oscillator

@@ -18,11 +18,13 @@ xref diode diode refsource vdd sg13_lv_pmos w=100u l=1u ng=10
 xrefsw diode bias_en iref vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrefup diode bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* gate-line filter, 20 kHz. The rhigh is shorted while settle is high, so the line charges
-* through the diode in the bias phase; the tail gate leaks about 8 nA at fast, which sets its value.
-xrfilt diode gate vss rhigh w=0.5u l=44.4u b=5
-xbypn diode settle gate vss sg13_lv_nmos w=10u l=0.13u ng=2
-xbypp diode settle_n gate vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* gate-line filter, 50 kHz, with the rhigh shorted while settle is high so that the line charges
+* through the diode in the bias phase. The tail gate leaks about 8 nA at fast, which the rhigh turns
+* into an offset of the tail current once settle falls, so it is kept near 0.3 MOhm.
+xrfilt_1 diode rf1 vss rhigh w=0.5u l=50u
+xrfilt_2 rf1 gate vss rhigh w=0.5u l=50u
+xbypn diode settle gate vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbypp diode settle_n gate vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xcfilt0 gate vdd cap_cmim w=29u l=29u
 xcfilt1 gate vdd cap_cmim w=29u l=29u
 xcfilt2 gate vdd cap_cmim w=29u l=29u
@@ -44,12 +46,27 @@ xgateup gate bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * core tail, 12 reference units for 3.0 mA, 1 um long so that its flicker noise at 1 MHz stays
 * below its thermal noise. It is switched in its source, where the switch sees the full supply.
 xtailsw tailsource core_n vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48
-xtail tail gate tailsource vdd sg13_lv_pmos w=1200u l=1u ng=120
+* drawn as four equal quarters
+xtail_a tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
+xtail_b tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
+xtail_c tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
+xtail_d tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
+
+* charge return at core_en. The tail's channel forms when its source switch closes, and the charge
+* it draws would leave the gate line about 30 mV off when settle falls. core_n falls at the same
+* moment and returns the charge through these caps, so the diode has only a few mV left to absorb.
+xcomp0 gate core_n cap_cmim w=24u l=24u
+xcomp1 gate core_n cap_cmim w=24u l=24u
+
+* tail capacitor, 2 pF. It halves the frequency's sensitivity to tail current, through which the
+* pair's own flicker noise reaches the phase.
+xctail0 tail vss cap_cmim w=26u l=26u
+xctail1 tail vss cap_cmim w=26u l=26u
 
 * buffer bias leg from the filtered line, 50 uA
 xleg_buf ibuf gate vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * tap leg from the diode, 200 uA; the taps have filters of their own
-xleg_var ivar diode vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xleg_var ivar diode vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 
 .ends jamtank_tail

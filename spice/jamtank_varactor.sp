@@ -11,7 +11,17 @@ xrtap_hi ivar string_mid vss rppd w=2u l=11.5u
 xrtap_lo string_mid vss vss rppd w=2u l=11.5u
 
 * tap filters, 18 kHz, shorted while settle is high so that the taps charge in the bias phase
-xrf_hi ivar tap_hi vss rhigh w=0.5u l=50.1u b=9
+* drawn as ten straight segments in series: each is l=50.1u plus a tenth of the nine bends' 0.677u
+xrf_hi_1 ivar h1 vss rhigh w=0.5u l=50.71u
+xrf_hi_2 h1 h2 vss rhigh w=0.5u l=50.71u
+xrf_hi_3 h2 h3 vss rhigh w=0.5u l=50.71u
+xrf_hi_4 h3 h4 vss rhigh w=0.5u l=50.71u
+xrf_hi_5 h4 h5 vss rhigh w=0.5u l=50.71u
+xrf_hi_6 h5 h6 vss rhigh w=0.5u l=50.71u
+xrf_hi_7 h6 h7 vss rhigh w=0.5u l=50.71u
+xrf_hi_8 h7 h8 vss rhigh w=0.5u l=50.71u
+xrf_hi_9 h8 h9 vss rhigh w=0.5u l=50.71u
+xrf_hi_10 h9 tap_hi vss rhigh w=0.5u l=50.71u
 xbyp_hin ivar settle tap_hi vss sg13_lv_nmos w=4u l=0.13u
 xbyp_hip ivar settle_n tap_hi vdd sg13_lv_pmos w=4u l=0.13u
 xcf_hi0 tap_hi vss cap_cmim w=28u l=28u
@@ -19,7 +29,17 @@ xcf_hi1 tap_hi vss cap_cmim w=28u l=28u
 xcf_hi2 tap_hi vss cap_cmim w=28u l=28u
 xcf_hi3 tap_hi vss cap_cmim w=28u l=28u
 xcf_hi4 tap_hi vss cap_cmim w=28u l=28u
-xrf_mid string_mid tap_mid vss rhigh w=0.5u l=50.1u b=9
+* drawn as ten straight segments in series: each is l=50.1u plus a tenth of the nine bends' 0.677u
+xrf_mid_1 string_mid m1 vss rhigh w=0.5u l=50.71u
+xrf_mid_2 m1 m2 vss rhigh w=0.5u l=50.71u
+xrf_mid_3 m2 m3 vss rhigh w=0.5u l=50.71u
+xrf_mid_4 m3 m4 vss rhigh w=0.5u l=50.71u
+xrf_mid_5 m4 m5 vss rhigh w=0.5u l=50.71u
+xrf_mid_6 m5 m6 vss rhigh w=0.5u l=50.71u
+xrf_mid_7 m6 m7 vss rhigh w=0.5u l=50.71u
+xrf_mid_8 m7 m8 vss rhigh w=0.5u l=50.71u
+xrf_mid_9 m8 m9 vss rhigh w=0.5u l=50.71u
+xrf_mid_10 m9 tap_mid vss rhigh w=0.5u l=50.71u
 xbyp_midn string_mid settle tap_mid vss sg13_lv_nmos w=4u l=0.13u
 xbyp_midp string_mid settle_n tap_mid vdd sg13_lv_pmos w=4u l=0.13u
 xcf_mid0 tap_mid vss cap_cmim w=28u l=28u

@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
-// d_cosim maps the vectors most significant bit first, so the digital
-// ports of the instance are [en rst_n clk_ref] and [ready core_en bias_en].
+// d_cosim maps the vectors most significant bit first, so the digital ports
+// of the instance are [en rst_n clk_ref] and [ready core_en settle bias_en].
 module jamtank_sequencer_cosim (
     input  logic [2:0] din,
-    output logic [2:0] dout
+    output logic [3:0] dout
 );
 
     jamtank_sequencer sequencer (
@@ -12,8 +12,9 @@ module jamtank_sequencer_cosim (
         .rst_n   (din[1]),
         .en      (din[2]),
         .bias_en (dout[0]),
-        .core_en (dout[1]),
-        .ready   (dout[2])
+        .settle  (dout[1]),
+        .core_en (dout[2]),
+        .ready   (dout[3])
     );
 
 endmodule

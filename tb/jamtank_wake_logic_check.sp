@@ -3,7 +3,8 @@ jamtank wake-up logic, d_cosim glue around the sequencer
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/jamtank_wake_logic.sp
 
-.param vdd=1.2
+* The run supplies the corner, its models and vdd (signoff sim with this deck as a bench),
+* so the deck sets none of them.
 
 * The kit cells stop with a too small timestep at the default reltol.
 .option method=gear reltol=1e-4
@@ -19,10 +20,11 @@ rrst vdd rst_n 50
 ven en_source 0 pwl(0 0 100n 0 100.2n {vdd} 620n {vdd} 620.2n 0 623n 0 623.2n {vdd})
 ren en_source en 50
 
-xwake vdd 0 clk_ref rst_n en bias_en core_en ready jamtank_wake_logic
+xwake vdd 0 clk_ref rst_n en bias_en settle core_en ready jamtank_wake_logic
 
 * output loads
 cbias bias_en 0 20f
+csettle settle 0 20f
 ccore core_en 0 20f
 cready ready 0 20f
 
@@ -31,10 +33,15 @@ cready ready 0 20f
 * wake-up from en
 .meas tran en_rise when v(en)={vdd/2} rise=1
 .meas tran bias_rise when v(bias_en)={vdd/2} rise=1
+.meas tran settle_rise when v(settle)={vdd/2} rise=1
+.meas tran settle_fall when v(settle)={vdd/2} fall=1
 .meas tran core_rise when v(core_en)={vdd/2} rise=1
 .meas tran ready_rise when v(ready)={vdd/2} rise=1
 .meas tran bias_ns param='(bias_rise - en_rise) * 1e9'
 .meas tran core_ns param='(core_rise - en_rise) * 1e9'
+.meas tran settle_fall_ns param='(settle_fall - en_rise) * 1e9'
+.meas tran settle_after_bias_ns param='(settle_rise - bias_rise) * 1e9'
+.meas tran settle_after_core_ns param='(settle_fall - core_rise) * 1e9'
 .meas tran ready_ns param='(ready_rise - en_rise) * 1e9'
 
 * clear by the runt
@@ -50,12 +57,16 @@ cready ready 0 20f
 
 * restart from the synchronizer
 .meas tran bias_again when v(bias_en)={vdd/2} rise=2
+.meas tran settle_again when v(settle)={vdd/2} rise=2
+.meas tran settle_fall_again when v(settle)={vdd/2} fall=2
 .meas tran core_again when v(core_en)={vdd/2} rise=2
 .meas tran ready_again when v(ready)={vdd/2} rise=2
 .meas tran restart_bias_ns param='(bias_again - runt_rise) * 1e9'
+.meas tran restart_settle_ns param='(settle_again - runt_rise) * 1e9'
 .meas tran restart_core_ns param='(core_again - runt_rise) * 1e9'
 .meas tran restart_ready_ns param='(ready_again - runt_rise) * 1e9'
 .meas tran restart_bias_to_core_ns param='(core_again - bias_again) * 1e9'
+.meas tran restart_core_to_settle_ns param='(settle_fall_again - core_again) * 1e9'
 .meas tran restart_core_to_ready_ns param='(ready_again - core_again) * 1e9'
 
 .end
