@@ -50,7 +50,6 @@ clean:
 
 # records too long for CI, each written to build/ and copied by hand into doc/
 CROSSING_BENCHES := startup supply powerdown coverage band
-FINE_GRID := $(shell seq 0.15 0.025 1.05)
 
 crossings: rtl layout
 	mkdir -p build/crossings
@@ -61,7 +60,7 @@ crossings: rtl layout
 
 band-fine: layout
 	mkdir -p build/band_fine
-	sed 's/^foreach vt .*/foreach vt $(FINE_GRID)/' benches/band.sp > build/band_fine/band.sp
+	sed 's/^let step = 0.05/let step = 0.025/' benches/band.sp > build/band_fine/band.sp
 	signoff sim records/band_fine.toml band_fine --corner fast_cold --at band=0 --samples 0 \
 	  --out build/band_fine/run | tee build/band_fine/band_fine.log
 

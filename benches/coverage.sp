@@ -1,6 +1,7 @@
 jamtank coverage: band edges at vtune 0.2 V and 1.0 V for all eight band codes
 
 .include benches/jamtank_harness.sp
+.option klu
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}

@@ -9,6 +9,9 @@ vsettle settle_in 0 0
 vcore core_in 0 {vdd}
 vtune_src tune_in 0 0.6 ac 0
 
+* KLU for the transients only, because .noise can't use it
+.option klu
+
 * start-up kick, 0.2 pC across the tank
 ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
 
@@ -31,15 +34,17 @@ destroy all
 let point = 0
 foreach vt 0.2 0.6 1.0
 
-  * noise at 1 MHz on the varactor controls, at the balanced point
+  option sparse
+  * noise at 1 MHz on the varactor controls, at the balanced point; the gate nets carry their
+  * extracted names
   alter vtune_src dc = $vt
-  foreach node vtune xdut.xosc.xvar.gate0p xdut.xosc.xvar.gate1p xdut.xosc.xvar.gate2p
+  foreach node vtune xdut.xosc.xvar_gate0p xdut.xosc.xvar_gate1p xdut.xosc.xvar_gate2p
     noise v($node) vtune_src lin 1 1meg 1meg
     let density = onoise_spectrum
     set vn_$node = "$&density"
     destroy all
   end
-  let gate_worst = max(max($vn_xdut.xosc.xvar.gate0p, $vn_xdut.xosc.xvar.gate1p), $vn_xdut.xosc.xvar.gate2p)
+  let gate_worst = max(max($vn_xdut.xosc.xvar_gate0p, $vn_xdut.xosc.xvar_gate1p), $vn_xdut.xosc.xvar_gate2p)
 
   * every device's part of the tail node noise, split into the tail's parts by scripts/tail_noise.py
   let point = point + 1
@@ -58,6 +63,7 @@ foreach vt 0.2 0.6 1.0
   alter iprobe ac = 0
 
   * carrier, its neighbours in tune voltage, 150 uA more tail current, and 150 uA across a core device
+  option klu
   alter vtune_src dc = $vt
   tran 8p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
@@ -114,6 +120,7 @@ foreach vt 0.2 0.6 1.0
   let ktail = ($f_tail - $f_centre) / 150u
   let kcore = ($f_core - $f_centre) / 150u
 
+  option sparse
   * passive tank with the tail off: conductance and susceptance slope at the carrier
   alter vcore dc = 0
   let fa = $f_centre * 0.995

@@ -1,6 +1,7 @@
 jamtank powerdown: supply current with bias_en and core_en low, band codes 000 and 111
 
 .include benches/jamtank_harness.sp
+.option klu
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 0

@@ -1,6 +1,7 @@
 jamtank startup: small-signal negative conductance of the core over tank loss, band 111 at vtune 1.0 V
 
 .include benches/jamtank_harness.sp
+.option klu
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}

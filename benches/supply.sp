@@ -1,6 +1,7 @@
 jamtank supply: supply current while oscillating, band 011, vtune 0.6 V
 
 .include benches/jamtank_harness.sp
+.option klu
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 {vdd}

@@ -1,6 +1,7 @@
 jamtank transient from power-up, band 011, vtune 0.6 V through 10 kOhm
 
 .include benches/jamtank_harness.sp
+.option klu
 
 * supply ramp, then the wake-up order: bias with its filters bypassed, core, filters quiet
 vsupply vdd 0 pwl(0 0 5n {vdd})

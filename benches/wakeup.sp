@@ -1,6 +1,7 @@
 jamtank wakeup: enable to ready with the sequencer co-simulated, band 111, vtune 0.6 V
 
 .include benches/jamtank_harness.sp
+.option klu
 .include benches/jamtank_wake_logic.sp
 
 .param steady_state=0

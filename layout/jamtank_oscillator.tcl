@@ -63,8 +63,7 @@ array set SIZE {
   bank.xfoot         {sg13_lv_nmos w 1 l 0.13 nf 1}
   bank.xbias.xup     {sg13_lv_pmos w 0.5 l 0.13 nf 1}
   bank.xbias.xdown   {sg13_lv_nmos w 0.5 l 0.13 nf 1}
-  bank.xu.xcp        {cap_cmim w 7.75 l 7.75}
-  bank.xu.xcn        {cap_cmim w 7.75 l 7.75}
+  bank.xu.xc         {cap_cmim w 6.9 l 6.9}
   bank.xu.xsw        {sg13_lv_nmos w 3 l 0.13 nf 8 guard 0}
   bank.xu.xrd_a      {rppd w 0.5 l 19 guard 0}
   bank.xu.xrd_b      {rppd w 0.5 l 19 guard 0}
@@ -82,21 +81,22 @@ array set SIZE {
   var.xbyp_midn      {sg13_lv_nmos w 4 l 0.13 nf 1}
   var.xbyp_midp      {sg13_lv_pmos w 4 l 0.13 nf 1}
   var.xcf            {cap_cmim w 28 l 28}
-  var.xcs0           {cap_cmim w 17.7 l 17.7}
-  var.xcs1           {cap_cmim w 7 l 7}
-  var.xcs2           {cap_cmim w 10.8 l 10.8}
-  var.xv0            {sg13_lv_pmos w 2 l 0.5 nf 16}
-  var.xv1            {sg13_lv_pmos w 2 l 0.5 nf 6}
-  var.xv2            {sg13_lv_pmos w 2 l 0.5 nf 14}
+  var.xcs0           {cap_cmim w 19 l 19}
+  var.xcs1           {cap_cmim w 7.5 l 7.5}
+  var.xcs2           {cap_cmim w 11.6 l 11.6}
+  var.xv0            {sg13_lv_pmos w 2 l 0.5 nf 18}
+  var.xv1            {sg13_lv_pmos w 2 l 0.5 nf 7}
+  var.xv2            {sg13_lv_pmos w 2 l 0.5 nf 16}
   var.xrg            {rppd w 1 l 11.5}
 
   tail.xcfilt        {cap_cmim w 29 l 29}
   tail.xctail        {cap_cmim w 26 l 26}
   tail.xcomp         {cap_cmim w 24 l 24}
-  xcfix              {cap_cmim w 11.2 l 11.2}
+  xcfix              {cap_cmim w 11.55 l 11.55}
 }
 # Repeated instances (tail.xcfilt0..15, tail.xctail0..1, tail.xcomp0..1, bank.xu0..xu2d, var.xcf_hi0..4,
-# var.xv0p/n, xcfixp/n ...) take the size of their family above, so that one edit changes every copy.
+# var.xv0p/n, xcfixp/n, bank.xu0.xcp/n ...) take the size of their family above, so that one edit changes every
+# copy.
 
 set AXIS_GAP 12.0      ;# tank lines at A -/+ this
 set TANK_W 4.0         ;# width of the tank lines (TopMetal1)
@@ -135,6 +135,12 @@ proc rect {layer x1 y1 x2 y2} {
   if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
   box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
   paint $layer
+}
+proc clear {layer x1 y1 x2 y2} {
+  if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+  if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  erase $layer
 }
 # Snap the centre, not the edges, or a via square can come out 5 nm short and lose its cut.
 proc sq {layer x y h} {
@@ -190,11 +196,12 @@ proc size_of {path} {
   global SIZE
   if {[info exists SIZE($path)]} { return $SIZE($path) }
   # families: strip a trailing instance index or p/n side
-  foreach pat {{^(.*\.xc(filt|tail|omp))[0-9]+$} {^(bank)\.xu[0-9a-d]+(\..*)$} {^(var\.xcf)_(hi|mid)[0-9]$}
+  foreach pat {{^(.*\.xc(filt|tail|omp))[0-9]+$} {^(bank)\.xu[0-9a-d]+(\.xc)[pn]$} {^(bank)\.xu[0-9a-d]+(\..*)$}
+               {^(var\.xcf)_(hi|mid)[0-9]$}
                {^(var\.xrg)[0-9][pn]$} {^(var\.x(cs|v)[0-9]?)[pn]$} {^(var\.xrf_(hi|mid))_[0-9]+$}
                {^(xcfix)[pn]$}} {
     if {[regexp $pat $path all a b]} {
-      if {$pat eq {^(bank)\.xu[0-9a-d]+(\..*)$}} { set key "bank.xu$b" } else { set key $a }
+      if {$a eq "bank"} { set key "bank.xu$b" } else { set key $a }
       if {[info exists SIZE($key)]} { return $SIZE($key) }
     }
   }
@@ -203,7 +210,10 @@ proc size_of {path} {
   error "no size for $path"
 }
 
-proc dev_kind {path} { return [lindex [size_of $path] 0] }
+proc dev_kind {path} {
+  if {[regexp {^bank\.xu[0-9a-d]+$} $path]} { return branch }
+  return [lindex [size_of $path] 0]
+}
 proc dev_par {path name {def ""}} {
   set p [lrange [size_of $path] 1 end]
   if {[dict exists $p $name]} { return [dict get $p $name] }
@@ -213,6 +223,12 @@ proc dev_par {path name {def ""}} {
 # footprint: {left right bottom top} about the placement point (x = centre, y = row base)
 proc footprint {path} {
   set k [dev_kind $path]
+  if {$k eq "branch"} {
+    global capx
+    set yr [lindex [bank_levels $path] 1]
+    set half [expr {$capx + [dev_par $path.xcp w] + 1.2}]
+    return [list $half $half -1.2 [expr {$yr + [dev_par $path.xrd_a l] + 1.06}]]
+  }
   set guard [dev_par $path guard 1]
   if {[string match sg13_lv_* $k]} {
     set w [dev_par $path w]; set l [dev_par $path l]; set nf [dev_par $path nf]
@@ -226,10 +242,15 @@ proc footprint {path} {
   } elseif {$k eq "cap_cmim"} {
     set w [dev_par $path w]
     return [list [expr {$w/2 + 0.6}] [expr {$w/2 + 0.6}] -1.2 [expr {$w + 3.5}]]
-  } elseif {$k eq "tie"} {
-    return [list 0.4 0.4 -1.2 [dev_par $path h]]
   }
   error "footprint $path"
+}
+
+# a bank branch's switch centre and the lower ends of its resistors, above the row base
+proc bank_levels {path} {
+  set hx [expr {[dev_par $path.xsw nf] * ([dev_par $path.xsw l] + 0.38) / 2.0}]
+  set ys [expr {$hx + 2.55}]
+  return [list $ys [expr {$ys + $hx + 0.96}]]
 }
 
 set PINS {}            ;# list of {row net x y dir lowest}
@@ -259,6 +280,7 @@ proc place {row path x y0 conn} {
   set x [expr {round($x * 100) / 100.0}]
   set y0 [expr {round($y0 * 100) / 100.0}]
   set k [dev_kind $path]
+  if {$k eq "branch"} { bank_branch $row $path $x $y0 $conn; return }
   set inst [string map {. _} $path]
   set guard [dev_par $path guard 1]
   if {[string match sg13_lv_* $k]} {
@@ -380,13 +402,92 @@ proc place {row path x y0 conn} {
       pin $row $c2 $px [expr {$yb-1.2}] down 4
     }
   } elseif {$k eq "tie"} {
-    # substrate tie strip: pSD tap with contacts and Metal1
-    set h [dev_par $path h]
-    rect psubdiff [expr {$x-0.2}] [expr {$y0-0.3}] [expr {$x+0.2}] [expr {$y0+$h}]
-    rect psubdiffcont [expr {$x-0.08}] [expr {$y0-0.2}] [expr {$x+0.08}] [expr {$y0+$h-0.1}]
-    rect metal1 [expr {$x-0.15}] [expr {$y0-0.25}] [expr {$x+0.15}] [expr {$y0+$h-0.05}]
-    rect metal1 [expr {$x-0.15}] [expr {$y0-0.25}] [expr {$x+0.15}] [expr {$y0-0.9}]
-    pin $row [dict get $conn B] $x [expr {$y0-0.9}] down 1
+    # substrate tie strip across x, w long and h high: pSD tap with contacts and Metal1, tied down at both ends
+    set w [dev_par $path w]; set h [dev_par $path h]
+    rect psubdiff [expr {$x-$w/2.0}] $y0 [expr {$x+$w/2.0}] [expr {$y0+$h}]
+    rect psubdiffcont [expr {$x-$w/2.0+0.1}] [expr {$y0+0.12}] [expr {$x+$w/2.0-0.1}] [expr {$y0+$h-0.12}]
+    rect metal1 [expr {$x-$w/2.0+0.05}] [expr {$y0+0.05}] [expr {$x+$w/2.0-0.05}] [expr {$y0+$h-0.05}]
+    foreach end {-1 1} { pin $row [dict get $conn B] [expr {$x + $end * ($w/2.0 - 0.5)}] [expr {$y0 + $h/2.0}] down 1 }
+  }
+}
+
+# One bank branch about the axis at x. The switch is turned a quarter, so that its drains end in a strap on the
+# tankp side and its sources in one on the tankn side, each running straight up into its bias resistors and
+# across to its capacitor; only the gate, the bias and the tie go to the channels, whose tracks would otherwise
+# run beside the drain and the source.
+proc bank_branch {row path x y0 conn} {
+  global CONN TANKLINE capx
+  lassign [bank_levels $path] ys yr
+  set ys [expr {$y0 + $ys}]; set yr [expr {$y0 + $yr}]
+  set inst [string map {. _} $path]
+  set sw $path.xsw
+  set w [dev_par $sw w]; set l [dev_par $sw l]; set nf [dev_par $sw nf]
+  set p [expr {$l + 0.38}]
+  set hx [expr {$nf * $p / 2.0}]
+  box [g [expr {$x - $w/2.0 - 0.37}]]um [g [expr {$ys - $hx - 0.15}]]um [g [expr {$x - $w/2.0 - 0.37}]]um [g [expr {$ys - $hx - 0.15}]]um
+  magic::gencell sg13g2::[dev_kind $sw] ${inst}_xsw w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 \
+    viadrn +40 viasrc -40
+  select cell ${inst}_xsw
+  rotate 90
+  # Flatten the switch and keep each drain stripe's contacts on its left half and each source stripe's on its
+  # right half: contacted along their whole length, neighbouring stripes face each other on Metal1 0.21 um apart
+  # and couple about 4 fF across the open switch.
+  flatten -nolabels -doinplace ${inst}_xsw
+  set sx [expr {$w/2.0 + 1.25}]
+  set xe [expr {$w/2.0 - 0.05}]
+  for {set i 0} {$i <= $nf} {incr i} {
+    set yi [expr {$ys + $hx - $i * $p}]
+    set side [expr {$i % 2 ? 1 : -1}]
+    clear ndc [expr {$x + $side * 0.2}] [expr {$yi-0.08}] [expr {$x - $side * $xe}] [expr {$yi+0.08}]
+    rect ndiff [expr {$x + $side * 0.2}] [expr {$yi-0.08}] [expr {$x - $side * $xe}] [expr {$yi+0.08}]
+    clear metal1 [expr {$x + $side * 0.13}] [expr {$yi-0.2}] [expr {$x - $side * $xe}] [expr {$yi+0.2}]
+    rect metal1 [expr {$x + $side * 0.3}] [expr {$yi-0.15}] [expr {$x + $side * 0.13}] [expr {$yi+0.15}]
+    rect metal2 [expr {$x + $side * ($w/2.0 - 0.2)}] [expr {$yi-0.1}] [expr {$x + $side * ($sx + 0.2)}] [expr {$yi+0.1}]
+  }
+  # gate strips joined below
+  set gy [expr {$ys - $hx - 0.71}]
+  foreach side {-1 1} {
+    rect metal1 [expr {$x + $side * ($w/2.0 + 0.14)}] [expr {$ys - $hx}] [expr {$x + $side * ($w/2.0 + 0.3)}] [expr {$gy - 0.15}]
+  }
+  rect metal1 [expr {$x - $w/2.0 - 0.3}] [expr {$gy - 0.15}] [expr {$x + $w/2.0 + 0.3}] [expr {$gy + 0.15}]
+  pin $row [dict get $conn G] $x $gy down 1
+  place $row $path.tie $x [expr {$gy - 1.64}] [list B [dict get $conn B]]
+  # bias resistor pairs, the switch's ends below
+  set bias [dict get $conn bias]
+  set rw [dev_par $path.xrd_a w]; set rl [dev_par $path.xrd_a l]
+  set yc [expr {$yr + $rl/2.0 + 0.43}]
+  set ylo [expr {$yc - $rl/2.0 - 0.28}]
+  set yhi [expr {$yc + $rl/2.0 + 0.28}]
+  set xb [expr {$sx - 1.8}]
+  foreach side {-1 1} near {xrd_a xrs_a} far {xrd_b xrs_b} {
+    foreach r [list $near $far] rx [list $sx $xb] {
+      set xr [expr {$x + $side * $rx}]
+      box [g [expr {$xr - $rw/2.0}]]um [g [expr {$yc - $rl/2.0 - 0.43}]]um [g [expr {$xr - $rw/2.0}]]um [g [expr {$yc - $rl/2.0 - 0.43}]]um
+      magic::gencell sg13g2::[dev_kind $path.$r] ${inst}_$r w $rw l $rl bar 0 vias 0 guard 0
+    }
+    rect metal1 [expr {$x + $side * ($sx + 0.23)}] [expr {$yhi - 0.15}] [expr {$x + $side * ($xb - 0.23)}] [expr {$yhi + 0.15}]
+    set xs [expr {$x + $side * $sx}]
+    rect metal1 [expr {$xs - 0.15}] [expr {$ylo - 0.45}] [expr {$xs + 0.15}] [expr {$ylo + 0.08}]
+    sq via1 $xs [expr {$ylo - 0.3}] 0.1
+    rect metal2 [expr {$xs - 0.2}] [expr {$ys - $hx - 0.1}] [expr {$xs + 0.2}] [expr {$ylo - 0.15}]
+  }
+  rect metal1 [expr {$x - $xb - 0.23}] [expr {$ylo - 0.15}] [expr {$x + $xb + 0.23}] [expr {$ylo + 0.15}]
+  pin $row $bias $x $ylo up 1
+  # capacitors, bottom plates joined by Metal4 level with the switch's centre
+  set wc [dev_par $path.xcp w]; set lc [dev_par $path.xcp l]
+  set yb [expr {$ys - 1.5}]
+  foreach side {-1 1} c {xcp xcn} {
+    set xs [expr {$x + $side * $sx}]
+    stack_rect [expr {$xs - 0.2}] [expr {$ys - 0.4}] [expr {$xs + 0.2}] [expr {$ys + 0.4}] 2 4
+    set xv [expr {$x + $side * ($capx - 1.1)}]
+    rect metal4 $xs [expr {$ys - 0.3}] [expr {$xv + $side * 0.2}] [expr {$ys + 0.3}]
+    rect metal5 [expr {$x + $side * ($capx - 1.5)}] [expr {$ys - 0.5}] [expr {$x + $side * ($capx + 0.5)}] [expr {$ys + 0.5}]
+    rect metal4 [expr {$xv - 0.25}] [expr {$ys - 0.45}] [expr {$xv + 0.25}] [expr {$ys + 0.45}]
+    rect via4 [expr {$xv - 0.1}] [expr {$ys - 0.35}] [expr {$xv + 0.1}] [expr {$ys + 0.35}]
+    set xm [expr {$x + $side * ($capx + $wc/2.0 + 0.6)}]
+    box [g [expr {$xm - $wc/2.0 - 0.6}]]um [g $yb]um [g [expr {$xm - $wc/2.0 - 0.6}]]um [g $yb]um
+    magic::gencell sg13g2::cap_cmim ${inst}_$c w $wc l $lc
+    tank_tab top $TANKLINE([dict get $CONN($path.$c) C1]) $xm [expr {$yb + $lc/2.0 + 0.6}] $wc
   }
 }
 
@@ -443,14 +544,10 @@ foreach i {0 1 2} {
   set CONN(bank.xbias$i.xdown) [mos bias$i b$i vss vss]
 }
 foreach {u bit} {u0 0 u1a 1 u1b 1 u2a 2 u2b 2 u2c 2 u2d 2} {
-  set CONN(bank.x$u.xcp)  [concat [cap tankp drain_$u] side -1]
-  set CONN(bank.x$u.xcn)  [cap tankn source_$u]
-  set CONN(bank.x$u.xsw)  [list D drain_$u G b$bit S source_$u]
-  set CONN(bank.x$u.xrd_a) [res drain_$u rdm_$u]
-  set CONN(bank.x$u.xrd_b) [res bias$bit rdm_$u]
-  set CONN(bank.x$u.xrs_a) [res source_$u rsm_$u]
-  set CONN(bank.x$u.xrs_b) [res bias$bit rsm_$u]
-  set CONN(bank.x$u.tie)   [list B vss]
+  # the branch's gate, bias and tie nets; its drain, source and resistor middles are drawn in place
+  set CONN(bank.x$u)     [list G b$bit bias bias$bit B vss]
+  set CONN(bank.x$u.xcp) [cap tankp drain_$u]
+  set CONN(bank.x$u.xcn) [cap tankn source_$u]
 }
 # varactor
 set CONN(var.xsip) [mos v_settle_n settle vdd vdd]
@@ -505,11 +602,7 @@ set capx [expr {$AXIS_GAP + $TANK_W/2 + 2.5}]
 # the fixed capacitor's halves one above the other, each the other's mirror image about the axis
 row C0 C [list xcfixp 0]
 row C1 C [list xcfixn 0]
-foreach u {u0 u1a u1b u2a u2b u2c u2d} {
-  row C_$u C [list bank.x$u.xcp [expr {-($capx + 3.875 + 0.6)}] bank.x$u.xrd_b -7.0 bank.x$u.xrd_a -5.0 \
-                   bank.x$u.xsw 0.6 bank.x$u.tie 4.2 bank.x$u.xrs_a 6.0 bank.x$u.xrs_b 8.0 \
-                   bank.x$u.xcn [expr {$capx + 3.875 + 0.6}]]
-}
+foreach u {u0 u1a u1b u2a u2b u2c u2d} { row C_$u C [list bank.x$u 0] }
 foreach s {2 1 0} {
   set nf [dev_par var.xv$s nf]
   set wc [dev_par var.xcs$s w]
@@ -538,8 +631,8 @@ row R8 R {bank.xrtop_1 bank.xrtop_2 bank.xrtop_3 bank.xrtop_4 bank.xrtop_5 bank.
           bank.xrbot_3 bank.xrbot_4 bank.xrbot_5}
 row R9 R {tail.xctail0 tail.xctail1}
 
-# the tie strips beside the bank switches are tall enough for the switch
-array set SIZE {bank.xu.tie {tie h 3.6}}
+# the tie strips under the bank switches span the switch
+array set SIZE {bank.xu.tie {tie w 4.0 h 0.4}}
 
 # pass 1: nets of each channel
 proc row_devs {r} {
@@ -562,7 +655,9 @@ proc term_dirs {path} {
     if {[dev_par $path guard 1]} { lappend out vss down }
   } elseif {$k eq "cap_cmim"} {
     foreach t {C1 C2} { set n [dict get $c $t]; if {$n ne "tankp" && $n ne "tankn"} { lappend out $n down } }
-  } elseif {$k eq "tie"} { lappend out vss down }
+  } elseif {$k eq "branch"} {
+    lappend out [dict get $c G] down [dict get $c B] down [dict get $c bias] up
+  }
   return $out
 }
 

@@ -2,8 +2,8 @@
 
 * one lsb branch: mim, switch, mim, with its bias resistors
 .subckt jamtank_bank_unit tankp tankn gate bias vss
-xcp tankp drain cap_cmim w=7.75u l=7.75u
-xcn tankn source cap_cmim w=7.75u l=7.75u
+xcp tankp drain cap_cmim w=6.9u l=6.9u
+xcn tankn source cap_cmim w=6.9u l=6.9u
 
 * 24u keeps the branch q above 40 at the lowest band
 xsw drain gate source vss sg13_lv_nmos w=24u l=0.13u ng=8
