@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing, its cause and its fix. Figures name the bench and corner that gave them, and all come from the schematic.
+Each note records a failure met while designing, its cause and its fix. Figures name the bench and corner that gave them, and come from the schematic unless they say extracted.
 
 Bands too high, steps too large
 -------------------------------
@@ -66,13 +66,16 @@ Three attempts followed, each run with the phase_noise bench on the schematic.
    * - 3
      - A 2 pF cap_cmim tail capacitor from the tail node to vss. In transients at fast, band 000, it lowers df/dI from 32.9 to 18.6 MHz/mA and raises the amplitude by 5%, while 6 pF gives 20.4 MHz/mA and an ideal tail source 48.8 MHz/mA.
      - -113.3 at tt, band 000 (met)
+   * - 4
+     - On the extracted group the same design gave -112.2 dBc/Hz at tt, band 000, because df/dI_core rose to 34 MHz/mA at 0.2 V. The reference was raised from 250 to 275 uA (3.3 mA in the tail), which lowers df/dI to 24.5 MHz/mA and raises the amplitude by 8% (transients at tt).
+     - -112.9 at slow_cold, band 000 (met, extracted)
 
-The tail capacitor lowers every FM term that passes through the tail current, the pair's flicker noise above all. The tank term (-117 to -119.6 dBc/Hz) and the tune source's term at the steepest point (-121.6) are now the largest parts of the sum. The whole set of corners on the extracted layout is in the README.
+The tail capacitor and the larger tail current lower every FM term that passes through the tail current, the pair's flicker noise above all. On the extracted group the pair's term (-114.6 to -127.3 dBc/Hz) and the tank term (-118.4 to -121.0) are the largest parts of the sum, and the tune source's term at the steepest point is -121.9. The whole set of corners is in the README.
 
 Tail gate leakage limits the filter resistor
 --------------------------------------------
 
-At fast the 1200/1 um tail gate leaks about 8 nA (an operating-point run of the device alone), so the gate-line filter resistor shifts the tail gate by the leakage times its value once settle opens, and the tail current settles to a value a few percent away from the one the bypassed mirror set. The rhigh is therefore 0.8 MOhm and not the several MOhm that noise alone would prefer, and 20 pF of cap_cmim make up the filter capacitance. The tail current error at ready is held by its own row.
+At fast the 1200/1 um tail gate leaks about 8 nA (an operating-point run of the device alone), so the gate-line filter resistor shifts the tail gate by the leakage times its value once settle opens, and the tail current settles to a value a few percent away from the one the bypassed mirror set. With 0.8 MOhm the offset was 6.1 mV at fast (operating point with settle low, schematic), about 5% of the tail current. The rhigh is therefore 0.3 MOhm and not the several MOhm that noise alone would prefer, and 20 pF of cap_cmim make up the filter capacitance. The tail current error at ready is held by its own row.
 
 Tail switch in the source
 -------------------------
@@ -83,3 +86,19 @@ Planted fault missed by the start-up margin
 -------------------------------------------
 
 The core pair with half its fingers loses gm but also about half its capacitance, so every band moves up by 170 to 280 MHz (coverage bench, tt) and the coil's parallel resistance rises with the frequency at the lowest band. The start-up margin at slow falls only from about 2.5 to 2.08, and to 2.04 in the worst of the eight fixed-seed mismatch samples, which still meets the limit of 2. The plan expected the start-up row to catch this fault, so that case (core_half_fingers_startup) stays in the configuration as a listed miss in signoff/pending. The same patch is caught by the coverage row (core_half_fingers_coverage), whose margin falls to -64 MHz at tt, because the lowest band no longer reaches 2.36 GHz.
+
+Tail current low at ready
+-------------------------
+
+The first wakeup bench with the sequencer's settle output read a tail current 6.4% low at ready at tt and 8.4% at slow (schematic), against the own limit of 5%. When core_en closes the tail's source switch, the tail's channel forms and draws its charge from the gate line, which rose by 30 to 60 mV. With the bypass closed, the line and the diode recovered with a time constant of about 30 ns, so 62.5 ns later, when settle fell, the line was still 8 to 16 mV off and stayed there. The bypass switches were made four times wider, and two 0.87 pF cap_cmim from the gate line to core_n return the charge, since core_n falls at the same moment. In a 100 ns transient from core_en at each of the five corners (schematic), the line then sits within 0.6 mV of its settled value after settle falls, where it sat 3.8 to 8.2 mV off before. The wakeup bench now gives 0.5 to 1.7% (extracted, tt, slow and fast).
+
+Bank switch nodes on the first layout
+-------------------------------------
+
+The first extracted group spanned only 2.26 to 2.51 GHz at tt (coverage bench), where the schematic gave 2.26 to 2.61 GHz. Each bank switch had 10.9 fF of wiring between its drain and source, across the open switch, and about 25 fF from each switch node to other nets, so the off branches kept much of their capacitance and the steps shrank. The branches were redrawn with the drain and source straps on opposite sides of the switch and nothing routed over the switch nodes, which leaves 0.4 fF across the switch and about 5 fF on each node. The steps then grew past the varactor's span at slow (coverage margin -0.8 MHz). The bank unit cap_cmim went from 7.75 to 6.9 um, the varactor was made 15% larger (series caps and devices), and the fixed cap_cmim halves went from 11.2 to 11.55 um. The coverage bench then gives a margin of 5.0 MHz at slow and 8.3 MHz at tt (extracted).
+
+Extracted runs too slow for the sign-off
+----------------------------------------
+
+Magic writes each finger of a transistor as a device of its own, so the extracted group had 345 PMOS and 70 NMOS instances where the schematic has about 40. A wakeup transient at slow did not finish within the 30 minutes that a run is allowed, and one band point took about 75 s against about 10 s on the schematic. scripts/merge_fingers.py merges the fingers of each transistor back into one device with its ng, widths and junction areas summed, and keeps every parasitic capacitor. The sign-off simulates that netlist, and the decks use the KLU solver for their transients. With both, the band bench takes about 2.5 CPU-minutes a band and the wakeup bench about 11 minutes a corner. The band bench also walks its tune grid in one transient, with the tune line driven through about 80 Ohm beside the 10 kOhm source, and its first version stopped with a too small timestep at a 20 ps tune step at band 110 (tt). The steps now ramp over 500 ps.
+

@@ -1,7 +1,6 @@
 import re
-import sys
 
-from table import InputError, Parser, run
+from table import InputError, Parser, read_lines, run
 
 MOS = re.compile(r"sg13_(lv|hv)_(n|p)mos")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -71,11 +70,7 @@ def main(argv):
     parser.add_argument("netlist")
     parser.add_argument("output")
     args = parser.parse_args(argv)
-    try:
-        with open(args.netlist) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{args.netlist}: {getattr(error, 'strerror', None) or error}")
+    lines = read_lines(args.netlist)
     if any(line.startswith("+") for line in lines):
         raise InputError(f"{args.netlist}: continuation lines are not read")
     if not any(line.lower().startswith(".subckt") for line in lines):

@@ -26,12 +26,16 @@ def number(text, where):
     return value
 
 
-def content_lines(path):
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(f"{path}: {getattr(error, 'strerror', None) or error}")
+
+
+def content_lines(path):
+    lines = read_lines(path)
     numbered = [(index, line.strip()) for index, line in enumerate(lines, 1)]
     return [(index, text) for index, text in numbered if text and not text.startswith("#")]
 

@@ -1,7 +1,7 @@
 import math
 import re
 
-from table import InputError, Parser, number, read_values, report, run
+from table import InputError, Parser, number, read_lines, read_values, report, run
 
 # oscillator-level nets, written as in the schematic
 DEVICE_NETS = ("xtail.tailsource",)
@@ -19,13 +19,8 @@ def normal(net):
 
 
 def logical_lines(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: {getattr(error, 'strerror', None) or error}")
     lines = []
-    for raw in text.splitlines():
+    for raw in read_lines(path):
         line = raw.split(";")[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -86,11 +81,7 @@ def flatten(subcircuits, top):
 
 
 def read_raw(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: {getattr(error, 'strerror', None) or error}")
+    lines = read_lines(path)
     try:
         start = lines.index("Variables:")
         stop = next(i for i, line in enumerate(lines) if line.startswith("Values:"))
