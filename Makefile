@@ -4,7 +4,7 @@ VVP := build/rtl/jamtank_sequencer_cosim.vvp
 
 .PHONY: all rtl transient layout layout-png extract test unit signoff clean crossings band-fine
 
-all: rtl transient layout
+all: rtl layout transient
 
 rtl: $(VVP)
 
@@ -28,7 +28,7 @@ build/layout/jamtank_oscillator.gds: layout/jamtank_oscillator.tcl scripts/gds_r
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/jamtank_oscillator.gds doc/jamtank_oscillator_layout.png
 
-transient: rtl
+transient: rtl extract
 	signoff sim signoff/jamtank.toml transient --corner tt
 
 unit:
