@@ -19,8 +19,10 @@ ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
 
 .control
 * 0.15 and 1.05 V lie outside the span, so the slope at both ends can be taken
+let first = 0.15
+let last = 1.05
 let step = 0.05
-let count = 1 + floor((1.05 - 0.15) / step + 0.5)
+let count = 1 + floor((last - first) / step + 0.5)
 let hold = 12n
 let settle = 2n
 let first_window = 12n
@@ -39,14 +41,14 @@ let tank_vpp = vector(count)
 let lo_vpp = vector(count)
 let pwl = vector(4 * count - 2)
 let pwl[0] = 0
-let pwl[1] = 0.15
+let pwl[1] = first
 let k = 1
 while k < count
   let switch = first_window + k * hold - settle
   let pwl[4 * k - 2] = switch - 500p
-  let pwl[4 * k - 1] = 0.15 + (k - 1) * step
+  let pwl[4 * k - 1] = first + (k - 1) * step
   let pwl[4 * k] = switch
-  let pwl[4 * k + 1] = 0.15 + k * step
+  let pwl[4 * k + 1] = first + k * step
   let k = k + 1
 end
 alter @vtune_src[pwl] = pwl
@@ -63,7 +65,7 @@ let lo = v(xload.gatep) - v(xload.gaten)
 let k = 0
 while k < count
   let window = first_window + k * hold
-  let {$table}.vtune[k] = 0.15 + k * step
+  let {$table}.vtune[k] = first + k * step
   meas tran tstart when tank=0 rise=1 from=$&window
   meas tran tstop when tank=0 rise=21 from=$&window
   meas tran tank_pp pp tank from=tstart to=tstop

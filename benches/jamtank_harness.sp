@@ -2,7 +2,6 @@
 * a deck sets the macro supply vdd and the inputs bias_in, settle_in, core_in, b0_in, b1_in, b2_in and tune_in
 
 .include spice/jamtank.sp
-.include spice/jamtank_oscillator.sp
 .include spice/jamtank_coil.sp
 .include benches/jamtank_prescaler.sp
 .include benches/jamtank_iref_sink.sp

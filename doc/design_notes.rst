@@ -102,3 +102,29 @@ Extracted runs too slow for the sign-off
 
 Magic writes each finger of a transistor as a device of its own, so the extracted group had 345 PMOS and 70 NMOS instances where the schematic has about 40. A wakeup transient at slow did not finish within the 30 minutes that a run is allowed, and one band point took about 75 s against about 10 s on the schematic. scripts/merge_fingers.py merges the fingers of each transistor back into one device with its ng, widths and junction areas summed, and keeps every parasitic capacitor. The sign-off simulates that netlist, and the decks use the KLU solver for their transients. With both, the band bench takes about 2.5 CPU-minutes a band and the wakeup bench about 11 minutes a corner. The band bench also walks its tune grid in one transient, with the tune line driven through about 80 Ohm beside the 10 kOhm source, and its first version stopped with a too small timestep at a 20 ps tune step at band 110 (tt). The steps now ramp over 500 ps.
 
+
+Model frequency error
+---------------------
+
+The model must give the transistors' frequency within 0.5% at three band codes by three tune voltages. Three parameter extractions missed it before the fourth met it. The first three were compared with the band bench's 50 mV grid on the extracted group (8 ps steps), the fourth with the model bench's own transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Extraction
+     - Error
+   * - 1
+     - C_core(A) and C_var(vtune, A) from the schematic core and varactor under a sine drive, C_fixed from the extracted tank's .ac
+     - -0.41 to -0.81% at tt, growing with vtune, because the drawn varactor tunes 16% less than the schematic one
+   * - 2
+     - C_core(A) from the extracted group under a sine drive from each side to ground, varactor tuning scaled by the extracted small-signal tuning, amplitude where the pair's fundamental current meets the loss
+     - +0.36 to +0.65% at tt, with the amplitude 4% low
+   * - 3
+     - as 2, with the amplitude (8 / pi) I_tail / G
+     - +0.06 to +0.42% at tt, +0.39 to +0.58% at slow, -0.24 to -0.67% at fast, where that amplitude is 8% high. The model bench read 0.53% at slow and 0.67% at fast
+   * - 4
+     - the whole macro under a floating drive, tune line through 80 Ohm as in the band deck, harmonic currents counted as a capacitance, amplitude from the balance, bounded by (8 / pi) I_tail / G
+     - 0.14% at tt, 0.20% at slow, 0.26% at fast (model bench)
+
+Two effects were found by driving the whole macro at the running oscillator's own frequency and amplitude (tt, band 000, 0.6 V, 2.5222 GHz and 2.22 Vpp). A sine drive there still read a tank admittance of -j0.135 mS, 0.88% of the tank capacitance. Adding the oscillator's third and fifth harmonic voltages to the drive removed 0.23% of it, which Groszkowski's reactive-power balance also predicts from the drive's harmonic currents. Holding the tune line through 80 Ohm instead of 10 kOhm removed the rest (+0.03% left). The varactors draw a common current at twice the frequency from vtune, and 10 kOhm lets the line follow it, which the datasheet's integration notes now warn about. The drive from each side to ground also held the tank's common mode at 2f to zero, where the coil's centre tap lets it move in the running oscillator. With the floating drive, the amplitude balance came within 0.5% of the transistors' fundamental amplitude at tt.

@@ -1,0 +1,291 @@
+jamtank: 2.4 GHz LC VCO for Bluetooth Low Energy
+=================================================
+
+jamtank is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the synthesizer of a Bluetooth Low Energy radio. It covers 2.36 to 2.50 GHz at every corner with a KVCO between 25 and 125 MHz/V, so that the loop gain of the synthesizer stays steady. Coarse steps come from a 3-bit binary-weighted bank of cap_cmim capacitors switched by sg13_lv NMOS, and fine tuning from a small sg13_lv PMOS varactor coupled through series cap_cmim capacitors. A PMOS cross-coupled pair, fed from a PMOS tail mirror at vdd, drives a tank whose coil centre tap sits at vss. A differential source follower buffers the tank into the prescaler. The macro powers down to below 0.3 uA, and a wake-up sequencer brings it from enable to a settled oscillation in 437.5 ns or less.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                vdd
+                 |
+      iref --[ tail mirror, filtered gate line ]---- ibuf ---------+
+     bias_en     |  core_en   settle    ivar --+                   |
+                 | tail                        |                   |
+            [ core: PMOS pair ]                |                   |
+              tankp       tankn                |                   |
+         +-----+-----+-----+------+            |                   |
+         |     |     |     |      |            |                   |
+      [coil] [fixed] [bank]  [varactor, filtered taps]-- vtune  [buffer] -- lop, lon
+      ct=vss   MIM   b2 b1 b0                                   source followers
+
+       en, clk_ref, rst_n --> [ sequencer ] --> bias_en, settle, core_en, ready
+
+The oscillator group (core, tail, bank, varactor and fixed capacitor) is the drawn layout, 303.9 by 510.1 um. The coil and the buffer are not drawn. The sequencer is synthesised logic on the logic supply.
+
+.. image:: jamtank_oscillator_layout.png
+   :width: 300
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - iref
+     - input
+     - 275 uA reference current, sunk by the SoC's bias block. Opened in power-down
+   * - vtune
+     - input
+     - Tune voltage, 0.2 to 1.0 V. The frequency falls as vtune rises
+   * - b2, b1, b0
+     - input
+     - Band code. 000 is the highest band, 111 the lowest
+   * - bias_en
+     - input
+     - Bias legs, varactor taps and bank divider on
+   * - settle
+     - input
+     - High while the bias settles. It shorts the filter resistors of the tail gate line and the varactor taps
+   * - core_en
+     - input
+     - Core tail on
+   * - tankp, tankn
+     - inout
+     - Coil pins on TopMetal1, at the bottom edge of the drawn group
+   * - lop, lon
+     - output
+     - Buffered LO, AC-coupled into the prescaler input
+
+The sequencer (rtl/jamtank_sequencer.sv) has the ports clk_ref (32 MHz reference), rst_n, en, and the outputs bias_en, settle, core_en and ready. Every digital input swings between vss and vdd.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Reference current into iref
+     -
+     - 275
+     -
+     - uA
+   * - Tune voltage
+     - 0.2
+     -
+     - 1.0
+     - V
+   * - Reference clock clk_ref
+     -
+     - 32
+     -
+     - MHz
+   * - Coil, differential inductance at 2.4 GHz
+     -
+     - 4.11
+     -
+     - nH
+   * - Coil Q at 2.4 GHz
+     -
+     - 10
+     -
+     -
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. The band, coverage, startup, wakeup, phase_noise, supply and powerdown figures are from the CI run at commit 3624d64, whose circuits and layout this release keeps unchanged. The model rows are from `make band-map` on this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench
+   * - Lowest band edge, 0.2 to 1.0 V
+     - 2.229
+     - 2.280
+     - 2.331
+     - GHz
+     - coverage
+   * - Highest band edge, 0.2 to 1.0 V
+     - 2.512
+     - 2.552
+     - 2.590
+     - GHz
+     - coverage
+   * - Coverage margin inside 2.36 to 2.50 GHz
+     - 5.0
+     - 8.3
+     - 10.6
+     - MHz
+     - coverage
+   * - KVCO, every band, 0.2 to 1.0 V
+     - 31.7
+     - 43.6 to 80.4
+     - 86.4
+     - MHz/V
+     - band
+   * - Differential tank amplitude
+     - 1828
+     - 1989
+     -
+     - mVpp
+     - band
+   * - LO swing at the prescaler input
+     - 983
+     - 1062
+     -
+     - mVpp
+     - band
+   * - Start-up margin, band 111 at 1.0 V
+     - 2.79
+     - 3.37
+     - 4.01
+     -
+     - startup
+   * - Start-up margin with mismatch, slow
+     - 2.76
+     -
+     -
+     -
+     - startup, 8 samples
+   * - Wake-up, en to ready
+     - 419.9
+     - 420.0
+     - 420.1
+     - ns
+     - wakeup
+   * - Amplitude error from ready on
+     -
+     - 0.83
+     - 1.72
+     - %
+     - wakeup
+   * - Phase noise at 1 MHz, estimate
+     -
+     - -113.2
+     - -112.9
+     - dBc/Hz
+     - phase_noise
+   * - Supply current, tt
+     -
+     - 5.01
+     - 5.05
+     - mA
+     - supply, max with mismatch
+   * - Power-down current
+     -
+     - 0.005
+     - 0.28
+     - uA
+     - powerdown
+   * - Largest terminal-pair voltage, core and bank switch
+     -
+     - 1.23
+     - 1.36
+     - V
+     - band
+   * - Model frequency against transistors, 9 points
+     -
+     - 0.14
+     - 0.32
+     - %
+     - model
+   * - Overlap of adjacent bands, model
+     - 8.9
+     - 15.1
+     - 20.8
+     - MHz
+     - model
+
+Frequency against vtune for every band at tt, slow and fast (extracted group, band bench):
+
+.. image:: plots/tuning.png
+
+KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench):
+
+.. image:: plots/kvco.png
+
+Wake-up
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Condition
+     - Time from en, worst
+   * - bias_en and settle rise
+     - en synchronized by two flip-flops
+     - 62.5 ns
+   * - core_en rises
+     - 8 clk_ref cycles after bias_en
+     - 312.5 ns
+   * - settle falls
+     - 2 cycles after core_en
+     - 375 ns
+   * - ready rises
+     - 4 cycles after core_en
+     - 437.5 ns
+
+A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench, with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.7% of its final value from ready on (worst corner, fast).
+
+.. image:: plots/wakeup.png
+
+Phase noise
+-----------
+
+The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000 at vtune 0.2 V. The terms at tt and slow (extracted group, phase_noise bench):
+
+.. image:: plots/phase_noise.png
+
+Band map
+--------
+
+The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 37 MHz at the top and 29 MHz at the bottom, and each band tunes over 43 to 55 MHz between 0.2 and 1.0 V (model, make band-map).
+
+Real-number model
+-----------------
+
+rtl/jamtank_model.sv gives the frequency, KVCO, amplitude and its flag, and the wake-up time, from a parameter file that the model bench extracts at each corner. doc/model.rst describes its equations, ports and parameters.
+
+Integration notes
+-----------------
+
+- The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a 10 kOhm line lifts by enough to lower the frequency by about 0.3% against a stiff line (model bench drive at tt). The loop filter's last capacitor should sit next to the macro.
+- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 8.9 MHz over 0.2 to 1.0 V (model, slow).
+- iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
+- The coil connects to tankp and tankn on TopMetal1, with its centre tap on vss. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
+- lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.
+- The sequencer runs from the 32 MHz reference. Its counts are parameters of rtl/jamtank_sequencer.sv. The flow (flow/run) closes it at the slow and fast corners with a 5% derate.
+
+Verification
+------------
+
+Every figure above names its bench and comes from the extracted oscillator group, with the coil, buffer and bench parts as schematic. The plots are made by scripts/datasheet_plots.py from a run of the band, wakeup and phase_noise benches at tt, slow and fast on this release's circuits (signoff sim, build/plots/run). The specification's rows that are not met stand in signoff/pending, with their reasons, and are listed in the README.
