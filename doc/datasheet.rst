@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. The band, coverage, startup, wakeup, phase_noise, supply and powerdown figures are from the CI run at commit 3624d64, whose circuits and layout this release keeps unchanged. The model rows are from `make band-map` on this release.
+Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit af45ec4 (spec/values.csv of signoff/jamtank.toml).
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +254,7 @@ Wake-up
      - 4 cycles after core_en
      - 437.5 ns
 
-A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench, with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.7% of its final value from ready on (worst corner, fast).
+A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit af45ec4), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.7% of its final value from ready on (worst corner, fast).
 
 .. image:: plots/wakeup.png
 
@@ -279,7 +279,7 @@ Integration notes
 -----------------
 
 - The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a 10 kOhm line lifts by enough to lower the frequency by about 0.3% against a stiff line (model bench drive at tt). The loop filter's last capacitor should sit next to the macro.
-- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 8.9 MHz over 0.2 to 1.0 V (model, slow).
+- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 8.9 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit af45ec4).
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
 - The coil connects to tankp and tankn on TopMetal1, with its centre tap on vss. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
 - lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.
@@ -288,4 +288,4 @@ Integration notes
 Verification
 ------------
 
-Every figure above names its bench and comes from the extracted oscillator group, with the coil, buffer and bench parts as schematic. The plots are made by scripts/datasheet_plots.py from a run of the band, wakeup and phase_noise benches at tt, slow and fast on this release's circuits (signoff sim, build/plots/run). The specification's rows that are not met stand in signoff/pending, with their reasons, and are listed in the README.
+Every figure above names its bench and comes from the extracted oscillator group, with the coil, buffer and bench parts as schematic. The plots are made by scripts/datasheet_plots.py from the sign-off folder of the same CI run (build/signoff/jamtank). The specification's rows that are not met stand in signoff/pending, with their reasons, and are listed in the README.

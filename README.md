@@ -61,9 +61,15 @@ The drawn group has its coil pins tankp and tankn at the bottom edge, on TopMeta
 
 The reference clock is 32 MHz. A low en forces every output low at once, with no clock. Settle stays high for two cycles after core_en because the tail's channel draws charge from the gate line when its source switch closes, and the reference diode must absorb it before the filter resistor is opened. Two cap_cmim from the gate line to the core_en inverter's output return most of that charge at the same moment.
 
+The sequencer's testbench (tb/jamtank_sequencer_tb.sv, Icarus) checks every output edge against its count from en, with runts on en from 0.2 to 100 ns at every phase of the count, en dropping mid-sequence, the clock stopped while en is low, wake-up again after power-down and rst_n pulses. It also runs the real-number model beside the sequencer at band 111 and 1.0 V, and fails when ready rises before the model's tank has reached its flag amplitude and settled, or when the model's count from en disagrees with the sequencer's. The reset test (tb/jamtank_sequencer_reset_tb.sv) counts unknown outputs after reset in nine power-up cases, with inputs at x or z and the clock stopped or running. flow/run takes the sequencer through the kit's stock OpenROAD flow and times the routed design with OpenSTA at the slow and fast corners, one at a time, with a 5% derate.
+
+## Model
+
+rtl/jamtank_model.sv computes f = 1 / (2 pi sqrt(L (C_fixed + C_core(A) + C_bank(b) + C_var(vtune, A)))), the KVCO, the amplitude with its flag at 400 mVpp, and the envelope after core_en, from a parameter file that the model bench writes at each corner on the extracted group. doc/model.rst describes it. The bench compares it with transistor transients at bands 000, 011 and 111 and vtune 0.2, 0.6 and 1.0 V.
+
 ## Results
 
-Figures are from the CI run of .ci/run in a clean clone on 2026-12-24 (build/signoff/jamtank/report.json and spec/values.csv) at commit 3624d64, which re-centred the bands. Every row ran on the extracted oscillator group, with the buffer, coil and bench parts as schematic, so the sign-off's own report calls them "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
+Figures are from the CI run of .ci/run in a clean clone on 2026-12-24 (build/signoff/jamtank/report.json and spec/values.csv) at commit af45ec4, which added the model, the sequencer's testbench, reset test and flow, and the last planted faults. Its circuits and layout are those of commit 3624d64, and every figure that both runs gave is the same. Every row ran on the extracted oscillator group, with the buffer, coil and bench parts as schematic, so the sign-off's own report calls them "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -82,12 +88,25 @@ Figures are from the CI run of .ci/run in a clean clone on 2026-12-24 (build/sig
 | Power-down current (uA) | at most 2 | 0.005 | 0.015 | 0.0002 | 0.277 | 0.007 | powerdown |
 | Largest terminal-pair voltage of core and LSB switch (V) | at most 1.5 (own row) | 1.23 | 1.11 | 1.12 | 1.36 | 1.36 | band |
 | Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 175 | 28 | 32 | 317 | 315 | band |
+| Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.14 | 0.20 | 0.32 | 0.26 | 0.19 | model |
+| Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 15.1 | 8.9 | 11.8 | 17.6 | 20.8 | model |
+| Sequencer testbench failures | 0 | 0 | | | | | sequencer |
+| Unknown outputs after reset | 0 | 0 | | | | | sequencer |
+| Routing and rule violations of the sequencer | 0 | 0 | | | | | flow |
+| Setup slack at slow and fast, 5% derate (ns) | at least 0 | 14.11 | | | | | flow |
+| Hold slack at slow and fast, 5% derate (ns) | at least 0 | 0.115 | | | | | flow |
 
 With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.76 at slow and a worst supply current of 5.05 mA at tt. The coverage bench puts the bands at 2.280 to 2.552 GHz at tt, 2.229 to 2.512 GHz at slow and 2.331 to 2.590 GHz at fast_cold. The phase-noise row is met at every corner and band, worst at band 000. There the pair's own flicker noise (pn_fm_core, -114.6 dBc/Hz at slow_cold and 0.2 V) and the tank term (-119.7) make most of the sum. The stretch limit of -118 dBc/Hz is missed everywhere, and power-down at the stretch limit of 0.2 uA is missed at fast (0.28 uA). Stretch rows gate nothing. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.6 GHz (coil bench).
 
 The drawn group is 303.9 by 510.1 um (155,004 um2 by the LVS figure of the same CI run) with 3.6 pF of extracted wiring capacitance in all, and its own configuration signoff/jamtank_oscillator.toml ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.76, extracted) and the planted layout fault. The 25 mV grid and the crossing corners are recorded in doc/band_fine.rst and doc/crossings.rst. At the crossings every block keeps working, but the coverage row is missed where the passives sit at one extreme and the transistors at the other, and that case is listed in signoff/pending.
 
-Not yet met or not yet built, and listed in signoff/pending: the coverage at the passive crossings, the model and its agreement row, the sequencer testbench, reset test and flow rows, the planted bank and logic faults, the own script for LU.b and the wide-line spacing (not written, since the sign-off's DRC runs those rules), and the datasheet.
+The model rows and the logic rows hold a single figure for the whole run where the table leaves corners empty: the sequencer's benches and the flow have no corners, and the flow times its own slow and fast corners. The flow placed the sequencer in 35.3 by 35.3 um with 64 cells, 21 of them filler, and its worst hold slack is between the two synchronizer flops at fast.
+
+Four faults are planted, each as a patch to a copy. The core pair with half its fingers is caught by the coverage row (-141.0 MHz at fast_cold) and missed by the start-up row, which stays a listed miss in signoff/pending. The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the model's band overlap (-102.8 MHz at slow). ready counted with the bias count is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
+
+`signoff run --release` was run on both configurations at commit af45ec4. signoff/jamtank_oscillator.toml printed SIGNOFF PASS (DRC, LVS, extraction, its start-up row and its planted fault). signoff/jamtank.toml printed SIGNOFF FAIL with every spec row met (27 of 27) and 3 of 4 faults caught, because a release allows no open item and the start-up row's miss of the half-finger core still stands. That fault is caught by the coverage row from the same patch, and the start-up row cannot catch it (doc/design_notes.rst), so it stays listed rather than out of reach.
+
+Still listed in signoff/pending: the coverage at the passive crossings (doc/crossings.rst), the start-up row's miss of the half-finger core, and the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
 
 ![The drawn oscillator group](doc/jamtank_oscillator_layout.png)
 
@@ -121,7 +140,7 @@ The measurement scripts in scripts/ are product code with their own tests in tes
 
 ## Run time
 
-The times below are the wall time of each run in the CI run of 2026-12-24, on the extracted group, with one ngspice thread a run and up to eight runs sharing the 8 cores. For the first 25 minutes `make crossings` ran beside it, so they are higher than on an idle machine. Before the fingers were merged and KLU was used, one band point took about 75 s and a wakeup transient at slow did not finish within 30 minutes (doc/design_notes.rst).
+The times below are the wall time of each run in the CI run of 2026-12-24 at commit 3624d64, on the extracted group, with one ngspice thread a run and up to eight runs sharing the 8 cores. For the first 25 minutes `make crossings` ran beside it, so they are higher than on an idle machine. The model's time is from `make band-map` (five corners side by side), and the flow's from its own runs on this machine (85 s alone, 230 s beside other runs). Before the fingers were merged and KLU was used, one band point took about 75 s and a wakeup transient at slow did not finish within 30 minutes (doc/design_notes.rst).
 
 | Bench | Runs at one corner | Wall time a run (s) |
 |---|---|---|
@@ -134,8 +153,11 @@ The times below are the wall time of each run in the CI run of 2026-12-24, on th
 | supply | 1, 23 ns | 19 |
 | powerdown | 1, two 200 ns transients | 65 |
 | coil | 1, .ac | 0.5 |
+| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 48 ns, Icarus | about 320 |
+| sequencer | 1, two Icarus runs, no corners | under 1 |
+| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 85 to 230 |
 
-The spec check of signoff/jamtank.toml took 40 minutes of that run, and the whole of .ci/run took 53 minutes, against an aim of 30. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS. The band and wakeup benches take two thirds of the CPU time.
+In the CI run at commit af45ec4 the spec check of signoff/jamtank.toml took 34 minutes, its faults 13 minutes, and the whole of .ci/run 53 minutes, against an aim of 30. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS. The band and wakeup benches take two thirds of the CPU time.
 
 ## Running
 
