@@ -1,6 +1,4 @@
 PYTHON ?= python3
-comma := ,
-space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jamtank_sequencer_cosim.vvp
 
@@ -83,10 +81,9 @@ model-params: extract
 	  > tb/jamtank_model_tt.params
 
 # the model's band map on its 10 mV grid at every corner
-BAND_MAP_CORNERS := tt slow slow_cold fast fast_cold
-
 band-map: extract
 	mkdir -p build
-	signoff sim signoff/jamtank.toml model --corner $(subst $(space),$(comma),$(BAND_MAP_CORNERS)) --samples 0 \
-	  --out build/band_map | tee build/band_map.log
-	$(PYTHON) scripts/band_map.py build/band_map records/band_map.csv doc/band_map_table.rst $(BAND_MAP_CORNERS)
+	signoff sim signoff/jamtank.toml model --corner tt,slow,slow_cold,fast,fast_cold --samples 0 \
+	  --out build/band_map > build/band_map.log 2>&1
+	$(PYTHON) scripts/band_map.py build/band_map records/band_map.csv doc/band_map_table.rst \
+	  tt slow slow_cold fast fast_cold

@@ -128,3 +128,13 @@ The model must give the transistors' frequency within 0.5% at three band codes b
      - 0.14% at tt, 0.20% at slow, 0.26% at fast (model bench)
 
 Two effects were found by driving the whole macro at the running oscillator's own frequency and amplitude (tt, band 000, 0.6 V, 2.5222 GHz and 2.22 Vpp). A sine drive there still read a tank admittance of -j0.135 mS, 0.88% of the tank capacitance. Adding the oscillator's third and fifth harmonic voltages to the drive removed 0.23% of it, which Groszkowski's reactive-power balance also predicts from the drive's harmonic currents. Holding the tune line through 80 Ohm instead of 10 kOhm removed the rest (+0.03% left). The varactors draw a common current at twice the frequency from vtune, and 10 kOhm lets the line follow it, which the datasheet's integration notes now warn about. The drive from each side to ground also held the tank's common mode at 2f to zero, where the coil's centre tap lets it move in the running oscillator. With the floating drive, the amplitude balance came within 0.5% of the transistors' fundamental amplitude at tt.
+
+Model bench transients at 4 ps
+------------------------------
+
+The model bench first ran its three band transients at 4 ps, because the trapezoidal rule lowers a 2.5 GHz tone by about 0.09% at the band deck's 8 ps (band 000 at 0.6 V, tt: 2.5200 GHz at 8 ps, 2.5222 GHz at 4 ps). At slow and fast the 4 ps runs stopped with a too small timestep at the 0.4 V tune steps, where the 50 mV steps of the band deck never did. The bench now keeps the band deck's 8 ps, so it is compared with exactly what the band rows measure, and the model reads up to about 0.1% high against it for that reason.
+
+Stock power grid on the sequencer's small core
+----------------------------------------------
+
+The kit's stock grid of the OpenROAD flow stopped with PDN-0185 on the sequencer, whose core is about 31 um on a side, because its straps do not fit. flow/pdn.tcl replaces it with Metal1 rails and TopMetal1 straps that reach the die edge and carry the VDD and VSS pins. A utilisation of 75% also failed, in clock-tree synthesis, so the flow places at 65%.

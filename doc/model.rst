@@ -45,7 +45,7 @@ Rp = 2 / G(f) is the differential parallel resistance of the tank, with G its lo
      - output
      - Time from en to ready by the sequencer's counts
 
-The parameter file is named by the parameter PARAMETERS or by the plusarg +jamtank_parameters=FILE. Its lines are a name and a value, with indices after dots (c_var_f.2.5), because Icarus reads an underscore as part of a number. The model stops with $fatal on a missing file, an unknown name, an index out of range or a wrong count.
+The parameter file is named by the parameter PARAMETERS or by the plusarg +jamtank_parameters=FILE. Its lines are a name and a value, with indices after dots (c_var_f.2.5), because Icarus reads an underscore as part of a number. The model stops with $fatal on a missing file, an unreadable line, an unknown name, an index out of range, a wrong count or an uneven grid.
 
 Parameter extraction
 --------------------
@@ -63,7 +63,7 @@ The model bench (scripts/model_bench.py, a command bench of signoff/jamtank.toml
      - L and the tank capacitance from a fit of B = w C - 1 / (w L), C_bank per code, the loss G per code at 2.2 to 2.7 GHz, the growth rate per code
    * - benches/model_drive.sp
      - Schematic core with its tail, and the schematic varactor, each driven by a differential sine at 2.45 GHz of 1.2 to 2.8 Vpp and at 0.1 to 1.1 V of vtune
-     - C_var(vtune, A), the small-signal varactor, the core's capacitance with the tail off, the tail current and the headroom of the tail device
+     - C_var(vtune, A), the small-signal varactor, the core's capacitance with the tail off, and I_tail from the operating point
    * - benches/model_macro.sp
      - Whole macro, band 000, vtune 0.6 V held as in the band deck, with a floating differential sine across the tank at 1.2 to 2.8 Vpp
      - C_core(A), as what the running pair adds beyond the small-signal tank, and the pair's fundamental current i_core(A)
@@ -72,14 +72,14 @@ Four choices need a word, because each moved the error by 0.2 to 0.8% (doc/desig
 
 - C_core(A) and i_core(A) come from the whole macro with the drawn group, and not from the schematic core. The schematic core gave frequencies 0.4 to 0.8% low at tt.
 - The drive is floating, so that the coil's centre tap sets the tank's common mode at twice the frequency as in the running oscillator. With each side driven from ground, the amplitude came out 4% low at tt and 8% low at fast.
-- The harmonic currents that the drive absorbs flow into the tank in the running oscillator, and their reactive power lowers the frequency (Groszkowski). Their share, sum(n / (n^2 - 1) |I_n|^2) / (w^2 C |V_1|^2) for n = 3 and 5, is added to C_core(A). It is about 0.25% of the tank capacitance at tt.
+- The harmonic currents that the drive absorbs flow into the tank in the running oscillator, and their reactive power lowers the frequency (Groszkowski). Their share, sum(n / (n^2 - 1) |I_n|^2) / (w^2 C |V_1|^2) for n = 3 and 5, is added to C_core(A). It is about 0.25% of the tank capacitance at tt (drive at 2.5222 GHz and 2.22 Vpp, extracted group).
 - The tune line is held through about 80 Ohm, as in the band deck, because the varactors' common current at 2f lifts a 10 kOhm line and lowers the frequency by about 0.3%.
 
-The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.84 at tt), because the drawn varactor's gate nodes carry wiring that the schematic lacks. The current-limited bound (8 / pi) I_tail / G sets the amplitude at some band codes and tune voltages at tt and slow, and the balance sets it everywhere at fast (model bench, extracted group).
+The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.84 at tt, model bench), because the drawn varactor's gate nodes carry wiring that the schematic lacks. The current-limited bound (8 / pi) I_tail / G sets the amplitude at some band codes and tune voltages at tt and slow, and the balance sets it everywhere at fast (model bench runs of the parameter set in the CI run at commit af45ec4, extracted group).
 
 Comparison
 ----------
 
-The bench runs the model in Icarus (tb/jamtank_model_grid.sv) on a 10 mV grid from 0.15 to 1.05 V at every band code, and the macro's band deck (benches/band.sp) at bands 000, 011 and 111 on a grid of 0.2, 0.6 and 1.0 V. It prints the worst error of the nine points as freq_error_pct, the least overlap of adjacent bands over 0.2 to 1.0 V as band_overlap_mhz, and the model's own KVCO and coverage margin. The row model_agreement holds the error to 0.5% at every corner. The own row model_band_overlap holds the overlap above 0 MHz, and catches the planted fault of an LSB capacitor at four times its area.
+The bench runs the model in Icarus (tb/jamtank_model_grid.sv) on a 10 mV grid from 0.15 to 1.05 V at every band code, and the macro's band deck (benches/band.sp) at bands 000, 011 and 111 on a grid of 0.2, 0.6 and 1.0 V. It prints the worst error of the nine points as freq_error_pct, the least overlap of adjacent bands over 0.2 to 1.0 V as band_overlap_mhz, and the model's own KVCO and coverage margin. The row model_agreement holds the error to 0.5% at every corner. In the CI run at commit af45ec4 the worst error was 0.32% (slow_cold), and every model figure ran against the extracted group. The own row model_band_overlap holds the overlap above 0 MHz, and catches the planted fault of an LSB capacitor at four times its area.
 
 `make band-map` runs the model bench at every corner and records the whole 10 mV band map in records/band_map.csv and its table in doc/band_map_table.rst. `make model-params` writes the tt parameters used by the sequencer testbench into tb/jamtank_model_tt.params.

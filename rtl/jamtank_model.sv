@@ -188,7 +188,8 @@ module jamtank_model #(
                 #0.05;
                 grown = start_vpp * $exp(growth[band] * ($realtime - start) * 1e-9);
             end
-            if (core_en && en) amplitude_vpp = steady_vpp;
+            // core_en or en may have fallen during the growth, after the event that started it
+            amplitude_vpp = core_en && en ? steady_vpp : 0;
         end
     end
 

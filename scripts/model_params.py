@@ -114,10 +114,10 @@ def macro_drive(path, inductance, frequency=DRIVE_FREQUENCY_HZ, periods=DRIVE_PE
     }
 
 
-def checked_amplitude(run, block, amplitude, path):
-    if abs(run[block]["peak_v"] - amplitude / 4) > 0.01 * amplitude:
-        raise InputError(f"{path}: side amplitude {run[block]['peak_v']:.4g} V, not {amplitude / 4:.4g} V")
-    return run[block]
+def checked_amplitude(block, amplitude, path):
+    if abs(block["peak_v"] - amplitude / 4) > 0.01 * amplitude:
+        raise InputError(f"{path}: side amplitude {block['peak_v']:.4g} V, not {amplitude / 4:.4g} V")
+    return block
 
 
 def tank_sweep(path):
@@ -183,9 +183,9 @@ def parameters(folder, temp_c, tail_current):
     for a, amplitude in enumerate(DRIVE_AMPLITUDES_VPP):
         values[f"amplitude_vpp.{a}"] = amplitude
         paths = [f"{folder}/drive/drive_{a * len(DRIVE_TUNES_V) + t}" for t in range(len(DRIVE_TUNES_V))]
-        var = [checked_amplitude(drive_admittance(path), "var", amplitude, path)["capacitance"] for path in paths]
+        var = [checked_amplitude(drive_admittance(path)["var"], amplitude, path)["capacitance"] for path in paths]
         path = f"{folder}/macro/macro_{a}"
-        macro = checked_amplitude({"macro": macro_drive(path, differential)}, "macro", amplitude, path)
+        macro = checked_amplitude(macro_drive(path, differential), amplitude, path)
 
         tuned = [var[reference] + scale * (value - var[reference]) for value in var]
         added = macro["capacitance"] + macro["harmonic_capacitance"] - total[0] - (var[reference] - var_small)

@@ -191,3 +191,51 @@ def test_band_map_refuses_a_missing_band(tmp_path):
     path.write_text("band vtune freq_hz kvco_hz_per_v amplitude_vpp\n0 0.15 2.5e9 6e7 2\n0 1.05 2.45e9 6e7 2\n")
     with pytest.raises(InputError):
         band_map.band_rows(band_map.read_table(path, band_map.COLUMNS))
+
+
+# whole-macro drive: the coil's susceptance comes out, and the harmonic currents add a capacitance
+
+def macro_file(path, capacitance, inductance, conductance, third=0.0, peak=1.1, periods=16, steps=400):
+    """A floating drive across a parallel tank of C, L and G, plus a third-harmonic current of amplitude third."""
+    time = np.linspace(0, periods / FREQ, periods * steps + 1)
+    voltage = peak * np.sin(OMEGA * time)
+    coil = -peak * np.cos(OMEGA * time) / (OMEGA * inductance)
+    tank = capacitance * peak * OMEGA * np.cos(OMEGA * time) + conductance * voltage + coil
+    tank = tank + third * np.sin(3 * OMEGA * time)
+    rows = "\n".join(f"{t:.10e} {v / 2:.10e} {-v / 2:.10e} {-i:.10e}" for t, v, i in zip(time, voltage, tank))
+    path.write_text("time v(xdut.tankp) v(xdut.tankn) i(vdrive)\n" + rows + "\n")
+    return path
+
+
+def test_macro_drive_takes_the_coil_out(tmp_path):
+    result = model_params.macro_drive(macro_file(tmp_path / "macro", 0.97e-12, 4.09e-9, -0.2e-3), 4.09e-9)
+    assert result["capacitance"] == pytest.approx(2 * 0.97e-12, rel=1e-3)
+    assert result["conductance"] == pytest.approx(2 * -0.2e-3, rel=1e-2)
+    assert result["peak_v"] == pytest.approx(0.55, rel=1e-4)
+    assert result["harmonic_capacitance"] == pytest.approx(0, abs=1e-17)
+
+
+def test_macro_drive_harmonic_capacitance(tmp_path):
+    # one third harmonic of 1.5 mA: 2 (3 / 8) I^2 / (w^2 C V^2)
+    result = model_params.macro_drive(macro_file(tmp_path / "macro", 0.97e-12, 4.09e-9, 0.0, third=1.5e-3), 4.09e-9)
+    expected = 2 * 3 / 8 * 1.5e-3 ** 2 / (OMEGA ** 2 * 0.97e-12 * 1.1 ** 2)
+    assert result["harmonic_capacitance"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_macro_drive_refuses_a_tank_with_no_capacitance_left(tmp_path):
+    # the coil given to the bench is far larger than the one driven, so nothing capacitive is left
+    with pytest.raises(InputError):
+        model_params.macro_drive(macro_file(tmp_path / "macro", 0.1e-12, 4.09e-9, 0.0), 40e-9)
+
+
+def test_macro_drive_missing_column(tmp_path):
+    path = macro_file(tmp_path / "macro", 0.97e-12, 4.09e-9, 0.0)
+    path.write_text(path.read_text().replace("i(vdrive)", "i(vother)", 1))
+    with pytest.raises(InputError):
+        model_params.macro_drive(path, 4.09e-9)
+
+
+def test_checked_amplitude_refuses_another_drive():
+    assert model_params.checked_amplitude({"peak_v": 0.5}, 2.0, "run")["peak_v"] == 0.5
+    with pytest.raises(InputError):
+        model_params.checked_amplitude({"peak_v": 0.25}, 2.0, "run")
