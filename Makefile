@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jamtank_sequencer_cosim.vvp
 
-.PHONY: all rtl transient layout layout-png extract test unit signoff clean crossings band-fine model-params band-map
+.PHONY: all rtl transient layout layout-png extract test unit signoff clean crossings band-fine model-params band-map \
+  rc-check
 
 all: rtl layout transient
 
@@ -51,14 +52,16 @@ clean:
 # records too long for CI, each written to build/ and copied by hand into doc/
 CROSSING_BENCHES := startup supply powerdown coverage band
 
-crossings: rtl layout
+crossings: rtl extract
 	mkdir -p build/crossings
 	signoff sim signoff/jamtank.toml $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --samples 0 \
 	  --out build/crossings/fast_low_supply | tee build/crossings/fast_low_supply.log
+	signoff sim signoff/jamtank.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=1.32 --samples 0 \
+	  --out build/crossings/slow_cold_high_supply | tee build/crossings/slow_cold_high_supply.log
 	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner fast_slow_passives,slow_fast_passives \
 	  --samples 0 --out build/crossings/passives | tee build/crossings/passives.log
 
-band-fine: layout
+band-fine: extract
 	mkdir -p build/band_fine
 	sed 's/^let step = 0.05/let step = 0.025/' benches/band.sp > build/band_fine/band.sp
 	signoff sim records/band_fine.toml band_fine --corner fast_cold --at band=0 --samples 0 \
@@ -68,10 +71,18 @@ band-fine: layout
 # device, which simulates about ten times faster and keeps every parasitic capacitor
 extract: build/extracted/jamtank_oscillator_merged.spice
 
-build/extracted/jamtank_oscillator_merged.spice: build/layout/jamtank_oscillator.gds spice/jamtank_oscillator.sp \
-  spice/jamtank_core.sp spice/jamtank_tail.sp spice/jamtank_bank.sp spice/jamtank_varactor.sp scripts/merge_fingers.py
+GROUP_SCHEMATIC := spice/jamtank_oscillator.sp spice/jamtank_core.sp spice/jamtank_tail.sp spice/jamtank_bank.sp \
+  spice/jamtank_varactor.sp
+
+# the tank wiring's series R and L, which no extraction holds: the top level must carry the script's figures
+WIRING := build/layout/jamtank_oscillator.gds build/layout/jamtank_oscillator.taps layout/tank_capacitance.txt
+
+build/extracted/jamtank_oscillator_merged.spice: build/layout/jamtank_oscillator.gds $(GROUP_SCHEMATIC) \
+  scripts/merge_fingers.py scripts/tank_wiring.py layout/tank_capacitance.txt spice/jamtank.sp
+	$(PYTHON) scripts/tank_wiring.py $(WIRING) --check spice/jamtank.sp
 	signoff extract signoff/jamtank_oscillator.toml jamtank_oscillator
-	$(PYTHON) scripts/merge_fingers.py build/extracted/jamtank_oscillator.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/jamtank_oscillator.spice $@ \
+	  --schematic $(GROUP_SCHEMATIC) --top jamtank_oscillator
 
 # the model's parameters at tt, committed for the sequencer testbench
 model-params: extract
@@ -87,3 +98,20 @@ band-map: extract
 	  --out build/band_map > build/band_map.log 2>&1
 	$(PYTHON) scripts/band_map.py build/band_map records/band_map.csv doc/band_map_table.rst \
 	  tt slow slow_cold fast fast_cold
+
+# the group's start-up row on the capacitance extraction, on it with the wiring script's R at band 111 (the
+# bench's band) between coil and group, and on a resistance extraction, all three of single fingers; not in CI
+RC_CORNERS := tt slow slow_cold fast fast_cold
+
+rc-check: extract
+	mkdir -p build/rc_check
+	$(PYTHON) scripts/tank_wiring.py $(WIRING) > build/rc_check/wiring.txt
+	r=$$(awk '/^tank[pn]_r_eq_ohm_111 = / { sum += $$3; n++ } END { if (n == 2) printf "%.4f", sum / 2 }' \
+	  build/rc_check/wiring.txt); test -n "$$r"; corners=$$(echo $(RC_CORNERS) | tr ' ' ,); \
+	signoff sim records/oscillator_c.toml startup --corner $$corners --samples 0 \
+	  --out build/rc_check/capacitance > build/rc_check/capacitance.log && \
+	signoff sim records/oscillator_c.toml startup --corner $$corners --samples 0 --at wire_r=$$r \
+	  --out build/rc_check/estimate > build/rc_check/estimate.log && \
+	signoff sim records/oscillator_rc.toml startup --corner $$corners --samples 0 \
+	  --out build/rc_check/resistance > build/rc_check/resistance.log && \
+	$(PYTHON) scripts/rc_check.py build/rc_check doc/rc_check_table.rst $(RC_CORNERS) --estimate-ohm $$r

@@ -26,7 +26,13 @@ xtune tune_in vtune 0 jamtank_tune_source
 xsink vbench 0 iref jamtank_iref_sink
 
 xdut vdd 0 iref vtune b0 b1 b2 bias_en settle core_en tankp tankn ibuf jamtank_oscillator
-xcoil tankp tankn 0 jamtank_coil
+xcoil coilp coiln 0 jamtank_coil
+
+* series resistance of the tank wiring per side, none by default; make rc-check sets the wiring
+* script's estimate here to compare it with a resistance extraction
+.param wire_r = 0
+rwirep coilp tankp {wire_r}
+rwiren coiln tankn {wire_r}
 
 * ibuf load: the buffer's input bias path (spice/jamtank_buffer.sp), an rppd into an nmos diode
 xrload ibuf ibuf_sink 0 rppd w=1u l=30.8u

@@ -138,3 +138,51 @@ Stock power grid on the sequencer's small core
 ----------------------------------------------
 
 The kit's stock grid of the OpenROAD flow stopped with PDN-0185 on the sequencer, whose core is about 31 um on a side, because its straps do not fit. flow/pdn.tcl replaces it with Metal1 rails and TopMetal1 straps that reach the die edge and carry the VDD and VSS pins. A utilisation of 75% also failed, in clock-tree synthesis, so the flow places at 65%.
+
+RF mode of the tank's transistors
+---------------------------------
+
+The kit's sg13_lv models bring gate resistance, a substrate network and non-quasi-static channel charge only with rfmode=1, which no netlist had set (review R30). The core pair, the bank switches and the varactor PMOS now carry it. On the schematic the group's start-up row (benches/oscillator_startup.sp, band 111 at 1.0 V) fell with it, and its tank loss rose:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin, rfmode=0
+     - Margin, rfmode=1
+     - Resonance (GHz), 0 / 1
+     - Tank loss (mS), 0 / 1
+   * - tt
+     - 3.92
+     - 3.07
+     - 2.3244 / 2.2725
+     - 1.71 / 2.12
+   * - slow
+     - 3.33
+     - 2.51
+     - 2.2797 / 2.2353
+     - 1.76 / 2.26
+   * - slow_cold
+     - 3.91
+     - 3.01
+     - 2.2768 / 2.2252
+     - 1.76 / 2.22
+   * - fast
+     - 4.17
+     - 3.05
+     - 2.3769 / 2.3209
+     - 1.56 / 2.07
+   * - fast_cold
+     - 4.90
+     - 3.57
+     - 2.3694 / 2.3067
+     - 1.55 / 2.07
+
+The non-quasi-static charge made the transients slow. One coverage point (band 000 at 0.2 V, tt, a 23 ns transient on the first drawing's merged netlist) took 11 s with rfmode=0, 25 s with it on the core pair, 13 s on the varactors, 112 s on the bank switches and 62 s on all three, with 4336 and 26076 time steps for none and all. The cost comes from the switches that are off, whose channel charge is nearly zero: at band 111, with every switch on, all three cost no more than core and varactors (20 s). The whole coverage bench at tt took 12 minutes, against 5 before. A charge tolerance of 3e-13 C (ngspice's default is 1e-14 C) brings the point with rfmode on all three down to 20 s and moves its frequency by 0.026 MHz (1e-13 C gave 36 s and 0.007 MHz, 1e-12 C 19 s and 0.036 MHz). The tank holds about 1 pC a side, so the tolerance stays far below its charge. A larger trtol (10) saved a third, Gear integration was three times slower, and rshunt changed nothing. Every configuration now runs with chgtol=3e-13.
+
+The frequency moved up with rfmode in the same point, by 4.5 MHz for the core pair, 1.4 MHz for the switches and 18.6 MHz for the varactors, because the RF mode's charge width (dwq) is smaller, which matters most for the varactor's 2 um fingers.
+
+Single fingers and multi-finger transistors
+-------------------------------------------
+
+The sign-off's extraction writes every finger as a transistor of its own. The kit's models divide the outer fringe capacitance by ng, so 32 single fingers of 6/0.2 um give 292 fF of gate capacitance where one transistor of 32 fingers gives 255 fF (an .ac run of the device at 0.6 V, tt). The group's start-up row on the first drawing at tt, without rfmode, gave 2.2601 GHz and 2.54 mS of tank loss on single fingers against 2.3078 GHz and 1.63 mS on the merged netlist. Replacing only the core pair's fingers by its merged transistors accounts for the whole difference. With rfmode, single fingers give a margin of 6.45 and 1.07 mS at tt, below the loss without rfmode, where the merged netlist gives 3.36 and 1.94 mS. The substrate network and gate resistance of the RF mode scale with ng and w, which a single finger does not describe. The merged netlist describes each transistor as drawn and as the schematic gives it, so the group's own configuration now takes it too, as the macro's runs did. make rc-check compares its three runs on single fingers, because a resistance extraction cannot be merged, and its table says so.

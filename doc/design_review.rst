@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. All are entered with what was done with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - A runt on en clears the outputs but not the counter, so ready returns at the next edge while the tank restarts.
      - medium
      - A low en is the asynchronous clear of every flip-flop, counter included, and the outputs come straight from flip-flops.
-     - sequencer bench with runts of several widths and phases (not built yet, listed); the d_cosim check deck tb/jamtank_wake_logic_check.sp shows one 3 ns runt
+     - sequencer bench with runts of several widths and phases; the d_cosim check deck tb/jamtank_wake_logic_check.sp shows one 3 ns runt
    * - R10
      - About 35 us of simulated time over five corners may take 15 to 45 minutes on 8 cores.
      - medium
@@ -80,7 +80,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R11
      - Band 000 at fast_cold in the first cut: the tail and gate-bias terms, both the 50 uA reference times the mirror ratio of 60, give -94.7 dBc/Hz against -112.
      - high
-     - RC filters on the mirror's gate line and on the taps, bypassed while settle is high, a 250 uA reference with a ratio of 12, and a 2 pF tail capacitor. The attempts are recorded in doc/design_notes.rst.
+     - RC filters on the mirror's gate line and on the taps, bypassed while settle is high, a 275 uA reference with a ratio of 12 (3.3 mA in the tail), and a 2 pF tail capacitor. The attempts are recorded in doc/design_notes.rst.
      - phase_noise bench at five corners and both bands, every term printed
    * - R12
      - A 25 mV grid at band 000 and fast_cold finds a KVCO peak of 123.0 MHz/V that the 13-point grid reads as 119.8.
@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R17
      - A filter resistor of 530 kOhm on 15 pF leaves 27 pA/rtHz in the tail, and a second-order filter 95 pA/rtHz.
      - high
-     - First-order filters only. The gate-line rhigh is 0.8 MOhm, the largest that the tail gate's leakage allows, with 20 pF of cap_cmim beside the tail's own 9 pF.
+     - First-order filters only. The gate-line rhigh is 0.3 MOhm, because the tail gate's leakage sets its offset, with 20 pF of cap_cmim beside the tail's own 9 pF (a corner near 18 kHz).
      - phase_noise bench, pn_fm_tail_filter
    * - R18
      - The specification asks for an own script that measures LU.b and the wide-line spacing.
@@ -122,3 +122,63 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - high
      - The tail is 1200/1 um, split in four for the layout, with its flicker noise at 1 MHz below its thermal noise.
      - phase_noise bench, pn_fm_tail_device
+   * - R20
+     - The first drawing ran tankp and tankn as 4 um TopMetal1 lines, 428 um from the coil pins at the bottom edge to the core at the top, with the varactor and the core (about 0.85 of the tank capacitance) at the far end: 1.9 ohm and 0.24 nH a side, which no run held. With a low estimate of it in the top level the coverage margin at slow fell from 5.0 to -16.5 MHz.
+     - high
+     - The group is redrawn around the coil pins with the core at the pins and TopMetal2 over TopMetal1 lines. scripts/tank_wiring.py computes each side's equivalent series L and R from the built layout, the top level carries them between the coil and the group, and the bands are re-centred with them in place.
+     - the wiring figures and their check in make's extract recipe (tests/test_tank_wiring.py), every row of signoff/jamtank.toml, and the rc-check record
+   * - R21
+     - Each core gate hung on single-cut via stacks, about 40 ohm a side against a tank loss near 4 mS. The group's start-up margin at slow was 1.79 on a resistance extraction against 2.71 with capacitance only.
+     - high
+     - Via arrays on every RF joint, the gate strap contacted at both ends of the fingers, the cross-coupling wired at the pair.
+     - the gate via figure of scripts/tank_wiring.py (budget 3 ohm) and make rc-check at five corners
+   * - R22
+     - The varactor gate nets ran out to Metal4 spines and crossed under tankp, with 24 to 47 fF of wiring, up to 7.6 fF between p and n, and 2.65 fF from gate0n to the tail's filtered gate line. The drawn varactor tuned 16% less than its schematic.
+     - medium
+     - Each segment's gate net is local (series cap, PMOS and bias resistor side by side), the n half is the mirror of the p half, and the tail's gate line runs away from RF nets.
+     - the gate node capacitances, p against n, in the README, and the KVCO rows of the band bench
+   * - R23
+     - No p+ tie in the core and tail region, and the supply path sized for 3.0 mA where the tail runs 3.3 mA. The reference diode sat 400 um from the tail quarters.
+     - medium
+     - A p+ ring to vss around core and tail, the current path sized for the tail's current at fast, the reference diode beside the tail quarters in their orientation.
+     - DRC of signoff/jamtank_oscillator.toml, and the layout script's comments
+   * - R24
+     - The layout script had grown to 976 lines with a size table that repeated the netlist, a row placer, a channel router and a spine allocator, whose generic rules made R20 to R22.
+     - medium
+     - A hand floorplan with explicit placements, wires and via arrays. Sizes are read from the netlists at run time and checked by LVS.
+     - DRC and LVS of signoff/jamtank_oscillator.toml
+   * - R25
+     - A runt that clears only some flip-flops of the sequencer can leave settle high while ready is high.
+     - high
+     - Issue 12 (the sequencer's hardening) takes it.
+     - not covered in this revision
+   * - R26
+     - The sequencer testbench passes its counts as parameters, so a wrong default count passes.
+     - medium
+     - Issue 12 takes it.
+     - not covered in this revision
+   * - R27
+     - The model's envelope ignores bias_en, its flags can be unknown, and bad band codes or vtune read as good.
+     - medium
+     - Issue 12 takes it.
+     - not covered in this revision
+   * - R28
+     - Coverage missed at the crossings of transistor and passive corners: -32.7 MHz with ff transistors and wcs passives, -0.5 MHz with ss and bcs. At the five corners the binding figure was the overlap of adjacent bands at slow.
+     - medium
+     - More tuning in each band from a larger varactor, a larger band step, and bands re-centred with the wiring in place.
+     - make crossings (doc/crossings.rst) and the coverage and model_band_overlap rows
+   * - R29
+     - Comments and review rows gave 250 uA, 3.0 mA, a 50 kHz filter corner and 0.8 MOhm where the circuit has 275 uA, 3.3 mA, about 18 kHz and 0.3 MOhm, and the runt bench was called not built.
+     - low
+     - The tail netlist's comments and rows R9, R11 and R17 follow the circuit.
+     - reading of spice/jamtank_tail.sp and this table
+   * - R30
+     - The kit's sg13_lv models bring gate resistance, a substrate network and non-quasi-static charge only with rfmode=1, which no netlist set.
+     - high
+     - rfmode=1 on the core pair, the bank switches and the varactor PMOS in their schematics. The sign-off's extraction copies it from each matched schematic device, and scripts/merge_fingers.py keeps it on the merged devices, adds it where a device lacks it, and stops where it disagrees with the schematic. A charge tolerance of 3e-13 C keeps the transients' run time near its old figure.
+     - every row of signoff/jamtank.toml, tests/test_merge_fingers.py, and the design note with the figures before and after
+   * - R31
+     - Parts of the revision that would make their own figures wrong: a wiring estimate lumped at the pins with the lines' whole inductance, a resistance extraction compared only with the capacitance-only netlist, a layout check run by pytest before the layout is built, a drawn buffer that moves the coil pins and the feed load, and an output-register count that looks at the flow's port buffers.
+     - high
+     - The estimate weights each segment by the square of the capacitance beyond it, and each via stack by its own branch. make rc-check runs the start-up row three ways. The netlist check runs in make's extract recipe. The buffer and flow parts are taken by issue 12.
+     - tests/test_tank_wiring.py, make rc-check, the extract recipe; the buffer and flow parts are not covered in this revision

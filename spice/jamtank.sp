@@ -2,10 +2,17 @@
 
 .subckt jamtank vdd vss iref vtune b0 b1 b2 bias_en settle core_en lop lon
 xosc vdd vss iref vtune b0 b1 b2 bias_en settle core_en tankp tankn ibuf jamtank_oscillator
-xcoil tankp tankn vss jamtank_coil
+xcoil coilp coiln vss jamtank_coil
 xbuf vdd vss ibuf tankp tankn lop lon jamtank_buffer
 
+* tank wiring per side, coil pin to the group's elements, which extraction leaves out: the equivalent
+* series inductance and resistance that scripts/tank_wiring.py gives for the built layout at band 111
+lwirep coilp wirep 0.04n
+rwirep wirep tankp 0.15
+lwiren coiln wiren 0.04n
+rwiren wiren tankn 0.15
+
 * coil and buffer feeds
-xcwcp tankp vss cparasitic c=25f
-xcwcn tankn vss cparasitic c=25f
+xcwcp coilp vss cparasitic c=25f
+xcwcn coiln vss cparasitic c=25f
 .ends jamtank

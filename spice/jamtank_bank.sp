@@ -2,13 +2,14 @@
 
 * one lsb branch: mim, switch, mim, with its bias resistors
 .subckt jamtank_bank_unit tankp tankn gate bias vss
-xcp tankp drain cap_cmim w=6.9u l=6.9u
-xcn tankn source cap_cmim w=6.9u l=6.9u
+xcp tankp drain cap_cmim w=7.56u l=7.56u
+xcn tankn source cap_cmim w=7.56u l=7.56u
 
-* 24u keeps the branch q above 40 at the lowest band
-xsw drain gate source vss sg13_lv_nmos w=24u l=0.13u ng=8
+* scaled with its caps, so that the on-branch keeps the rc, and the q, of the 24u switch with 6.9 um caps,
+* above 40 at the lowest band
+xsw drain gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=8 rfmode=1
 
-* 20k keeps the off-state loss small beside the 90 fF branch
+* 20k keeps the off-state loss small beside the 108 fF branch
 * each drawn as two straight halves in series
 xrd_a drain rdm vss rppd w=0.5u l=19u
 xrd_b rdm bias vss rppd w=0.5u l=19u

@@ -7,8 +7,8 @@ xbank vdd vss bias_en b0 b1 b2 tankp tankn jamtank_bank
 xvar vdd vss ivar settle vtune tankp tankn jamtank_varactor
 
 * fixed tank capacitance, two halves of opposite plates so that both tank lines see the same
-xcfixp tankp tankn cap_cmim w=11.55u l=11.55u
-xcfixn tankn tankp cap_cmim w=11.55u l=11.55u
+xcfixp tankp tankn cap_cmim w=10.6u l=10.6u
+xcfixn tankn tankp cap_cmim w=10.6u l=10.6u
 
 * the tank wiring comes from extraction of the drawn layout (layout/jamtank_oscillator.tcl)
 .ends jamtank_oscillator

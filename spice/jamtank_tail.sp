@@ -10,7 +10,7 @@ xcin core_n core_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsip settle_n settle vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsin settle_n settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* reference diode, 250 uA from the bench sink; its source switch copies the tail's, always on
+* reference diode, 275 uA from the bench sink; its source switch copies the tail's, always on
 xrefrs refsource vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xref diode diode refsource vdd sg13_lv_pmos w=100u l=1u ng=10
 
@@ -18,8 +18,8 @@ xref diode diode refsource vdd sg13_lv_pmos w=100u l=1u ng=10
 xrefsw diode bias_en iref vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrefup diode bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* gate-line filter, 50 kHz, with the rhigh shorted while settle is high so that the line charges
-* through the diode in the bias phase. The tail gate leaks about 8 nA at fast, which the rhigh turns
+* gate-line filter, about 18 kHz with the tail's own 9 pF of gate, with the rhigh shorted while settle
+* is high so that the line charges through the diode in the bias phase. The tail gate leaks about 8 nA at fast, which the rhigh turns
 * into an offset of the tail current once settle falls, so it is kept near 0.3 MOhm.
 xrfilt_1 diode rf1 vss rhigh w=0.5u l=50u
 xrfilt_2 rf1 gate vss rhigh w=0.5u l=50u
@@ -43,7 +43,7 @@ xcfilt14 gate vdd cap_cmim w=29u l=29u
 xcfilt15 gate vdd cap_cmim w=29u l=29u
 xgateup gate bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* core tail, 12 reference units for 3.0 mA, 1 um long so that its flicker noise at 1 MHz stays
+* core tail, 12 reference units for 3.3 mA, 1 um long so that its flicker noise at 1 MHz stays
 * below its thermal noise. It is switched in its source, where the switch sees the full supply.
 xtailsw tailsource core_n vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48
 * drawn as four equal quarters

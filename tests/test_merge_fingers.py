@@ -83,3 +83,97 @@ def test_missing_file_fails(tmp_path):
     result = run_command("merge_fingers.py", tmp_path / "absent.spice", tmp_path / "merged.spice")
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+SCHEMATIC = """* two levels, as the group's files
+.subckt pair vdd tail tankp tankn
+xm1 tankp tankn tail tail sg13_lv_pmos w=12u l=0.2u ng=2 rfmode=1
+xm2 tankn tankp tail tail sg13_lv_pmos w=12u l=0.2u ng=2 rfmode=1
+xdum tail tail tail tail sg13_lv_pmos w=6u l=0.2u ng=1
+.ends pair
+.subckt group vdd tail tankp tankn b0
+xcore vdd tail tankp tankn pair
+xsw drain b0 source vss sg13_lv_nmos w=24u l=0.13u ng=8 rfmode=1
+xdown drain b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcap tankp drain cap_cmim w=7u l=7u
+.ends group
+"""
+
+EXTRACTED = """* extracted
+.subckt group vdd tail tankp tankn b0
+X0 tankp tankn tail tail sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=6u l=0.2u pre_layout=0
+X1 tankp tankn tail tail sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=6u l=0.2u pre_layout=0
+X2 tankn tankp tail tail sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=12u l=0.2u ng=2 pre_layout=0
+X3 tail tail tail tail sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=6u l=0.2u pre_layout=0
+X4 net_1 b0 net_2 vss sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=24u l=0.13u ng=8 pre_layout=0
+X5 net_1 b0 vss vss sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=0.5u l=0.13u pre_layout=0
+.ends
+"""
+
+
+def carried(tmp_path, schematic=SCHEMATIC, extracted=EXTRACTED):
+    (tmp_path / "group.sp").write_text(schematic)
+    (tmp_path / "group.spice").write_text(extracted)
+    return run_command("merge_fingers.py", tmp_path / "group.spice", tmp_path / "merged.spice",
+                       "--schematic", tmp_path / "group.sp", "--top", "group")
+
+
+def test_rfmode_comes_from_the_schematic_twin(tmp_path):
+    result = carried(tmp_path)
+    assert result.returncode == 0, result.stderr
+    merged = devices((tmp_path / "merged.spice").read_text().splitlines())
+    rf = {name for name, (_, params) in merged.items() if params.get("rfmode") == "1"}
+    # the pair's fingers merge first; the dummy and the small pull-down on the switch's gate stay plain
+    assert rf == {"X0", "X2", "X4"}
+
+
+def test_rfmode_already_carried_is_kept_once(tmp_path):
+    # the sign-off's extraction copies rfmode from the matched schematic device
+    extracted = EXTRACTED.replace("w=24u l=0.13u ng=8 pre_layout=0", "w=24u l=0.13u ng=8 pre_layout=0 rfmode=1")
+    result = carried(tmp_path, extracted=extracted)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "merged.spice").read_text()
+    assert text.count("rfmode=1") == 3
+    assert all(line.count("rfmode") <= 1 for line in text.splitlines())
+
+
+def test_rfmode_carried_against_the_schematic_takes_the_schematic(tmp_path):
+    extracted = EXTRACTED.replace("w=0.5u l=0.13u pre_layout=0", "w=0.5u l=0.13u pre_layout=0 rfmode=1")
+    result = carried(tmp_path, extracted=extracted)
+    assert result.returncode == 0, result.stderr
+    assert "note: X5 rfmode=1 set to the schematic's 0" in result.stderr
+    merged = devices((tmp_path / "merged.spice").read_text().splitlines())
+    assert "rfmode" not in merged["X5"][1]
+    assert merged["X4"][1].get("rfmode") == "1"
+
+
+def test_rf_device_without_twin_fails(tmp_path):
+    result = carried(tmp_path, extracted=EXTRACTED.replace("w=24u l=0.13u ng=8", "w=12u l=0.13u ng=4"))
+    assert result.returncode == 1
+    assert "sg13_lv_nmos on gate b0" in result.stderr
+
+
+def test_pair_drawn_the_other_way_round_finds_its_twins(tmp_path):
+    # each side keeps its own gate net, so the twins are still found
+    swapped = SCHEMATIC.replace("xm1 tankp tankn", "xm1 tankn tankp").replace("xm2 tankn tankp", "xm2 tankp tankn")
+    result = carried(tmp_path, schematic=swapped)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("schematic", [
+    SCHEMATIC.replace(".ends group", ""),
+    SCHEMATIC.replace("xsw drain b0 source vss sg13_lv_nmos w=24u", "xsw drain b0 source vss sg13_lv_nmos"),
+    SCHEMATIC.replace("xcore vdd tail tankp tankn pair", "xcore vdd tail tankp pair"),
+    SCHEMATIC.replace(".subckt group", ".subckt other"),
+])
+def test_garbled_schematic_fails(tmp_path, schematic):
+    result = carried(tmp_path, schematic=schematic)
+    assert result.returncode == 1
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_schematic_needs_its_top(tmp_path):
+    (tmp_path / "group.spice").write_text(EXTRACTED)
+    result = run_command("merge_fingers.py", tmp_path / "group.spice", tmp_path / "merged.spice",
+                         "--schematic", tmp_path / "group.spice")
+    assert result.returncode == 1
