@@ -68,7 +68,8 @@ band-fine: extract
 	  --out build/band_fine/run | tee build/band_fine/band_fine.log
 
 # extraction for the macro's runs: Magic's netlist with each transistor's fingers merged into one
-# device, which simulates about ten times faster and keeps every parasitic capacitor
+# device, which simulates about ten times faster and keeps every parasitic capacitor. The group's sign-off
+# configuration names this merged netlist, so the single-finger extraction comes from records/oscillator_c.toml
 extract: build/extracted/jamtank_oscillator_merged.spice
 
 GROUP_SCHEMATIC := spice/jamtank_oscillator.sp spice/jamtank_core.sp spice/jamtank_tail.sp spice/jamtank_bank.sp \
@@ -80,7 +81,7 @@ WIRING := build/layout/jamtank_oscillator.gds build/layout/jamtank_oscillator.ta
 build/extracted/jamtank_oscillator_merged.spice: build/layout/jamtank_oscillator.gds $(GROUP_SCHEMATIC) \
   scripts/merge_fingers.py scripts/tank_wiring.py layout/tank_capacitance.txt spice/jamtank.sp
 	$(PYTHON) scripts/tank_wiring.py $(WIRING) --check spice/jamtank.sp
-	signoff extract signoff/jamtank_oscillator.toml jamtank_oscillator
+	signoff extract records/oscillator_c.toml jamtank_oscillator
 	$(PYTHON) scripts/merge_fingers.py build/extracted/jamtank_oscillator.spice $@ \
 	  --schematic $(GROUP_SCHEMATIC) --top jamtank_oscillator
 

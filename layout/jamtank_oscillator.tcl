@@ -164,9 +164,12 @@ rect metal2 [expr {$xr + 0.05}] [expr {$yc-0.3}] [expr {$xr + 0.45}] [expr {$yc+
 sq via1 [expr {$xr + 0.25}] $yc 0.1
 sq via2 [expr {$xr + 0.25}] $yc 0.1
 
-# tail leaves the pair at both ends on Metal3 and Metal4
-set CORE_L [expr {$S0(xdum1) - 0.35}]
-set CORE_R [expr {$SN(xdum2) + 0.35}]
+# tail leaves the pair at both ends on Metal3 and Metal4, outside the tank lines even for a narrower pair,
+# bridged on Metal3 from the pair's end where the pair is narrower than the lines
+set CORE_L [expr {min($S0(xdum1) - 0.35, -($LINE_GAP + $LINE_W + 1.5))}]
+set CORE_R [expr {max($SN(xdum2) + 0.35, $LINE_GAP + $LINE_W + 1.5)}]
+rect metal3 $CORE_L [lindex $low 0] [expr {$S0(xdum1) - 0.35}] [lindex $high 1]
+rect metal3 [expr {$SN(xdum2) + 0.35}] [lindex $low 0] $CORE_R [lindex $high 1]
 set TAIL_EXIT 6.0
 stack_rect [expr {$CORE_L - $TAIL_EXIT}] [lindex $low 0] $CORE_L [lindex $high 1] 3 4
 stack_rect $CORE_R [lindex $low 0] [expr {$CORE_R + $TAIL_EXIT}] [lindex $high 1] 3 4
