@@ -19,7 +19,11 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/jamtank_oscillator.gds
 
-build/layout/jamtank_oscillator.gds: layout/jamtank_oscillator.tcl scripts/gds_resistor_layers.py
+# the script takes every device size from the group's schematic
+GROUP_SCHEMATIC := spice/jamtank_oscillator.sp spice/jamtank_core.sp spice/jamtank_tail.sp spice/jamtank_bank.sp \
+  spice/jamtank_varactor.sp
+
+build/layout/jamtank_oscillator.gds: layout/jamtank_oscillator.tcl scripts/gds_resistor_layers.py $(GROUP_SCHEMATIC)
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/jamtank_oscillator.tcl > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
@@ -72,8 +76,6 @@ band-fine: extract
 # configuration names this merged netlist, so the single-finger extraction comes from records/oscillator_c.toml
 extract: build/extracted/jamtank_oscillator_merged.spice
 
-GROUP_SCHEMATIC := spice/jamtank_oscillator.sp spice/jamtank_core.sp spice/jamtank_tail.sp spice/jamtank_bank.sp \
-  spice/jamtank_varactor.sp
 
 # the tank wiring's series R and L, which no extraction holds: the top level must carry the script's figures
 WIRING := build/layout/jamtank_oscillator.gds build/layout/jamtank_oscillator.taps layout/tank_capacitance.txt

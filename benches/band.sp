@@ -57,7 +57,9 @@ set stop = "$&stop"
 
 save v(xdut.tankp) v(xdut.tankn) v(xload.gatep) v(xload.gaten) v(xdut.xosc.tail) v(load_tail)
 + v(xdut.xosc.xbank_xu0_drain) v(xdut.xosc.xbank_xu0_source) v(b0)
-tran 8p $stop 0 8p
+* the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
+* step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
+tran 2p $stop 0 8p
 let tank = v(xdut.tankp) - v(xdut.tankn)
 let lo = v(xload.gatep) - v(xload.gaten)
 

@@ -41,7 +41,9 @@ foreach code 0 1 2 3 4 5 6 7
   foreach vt 0.2 1.0
     alter vtune_src dc = $vt
     save v(xdut.tankp) v(xdut.tankn)
-    tran 8p 23n 0 8p
+    * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
+    * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
+    tran 2p 23n 0 8p
     let tank = v(xdut.tankp) - v(xdut.tankn)
     meas tran tstart when tank=0 rise=1 from=12n
     meas tran tstop when tank=0 rise=21 from=12n

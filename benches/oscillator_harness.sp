@@ -29,10 +29,16 @@ xdut vdd 0 iref vtune b0 b1 b2 bias_en settle core_en tankp tankn ibuf jamtank_o
 xcoil coilp coiln 0 jamtank_coil
 
 * series resistance of the tank wiring per side, none by default; make rc-check sets the wiring
-* script's estimate here to compare it with a resistance extraction
+* script's estimate here to compare it with a resistance extraction. None is a 0 V source and not a
+* resistor of 0: ngspice sets such a resistor to 1e-12 Ohm, and its 1e12 S halved the .ac's tank loss
 .param wire_r = 0
+.if (wire_r == 0)
+vwirep coilp tankp 0
+vwiren coiln tankn 0
+.else
 rwirep coilp tankp {wire_r}
 rwiren coiln tankn {wire_r}
+.endif
 
 * ibuf load: the buffer's input bias path (spice/jamtank_buffer.sp), an rppd into an nmos diode
 xrload ibuf ibuf_sink 0 rppd w=1u l=30.8u

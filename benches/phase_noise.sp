@@ -65,7 +65,9 @@ foreach vt 0.2 0.6 1.0
   * carrier, its neighbours in tune voltage, 150 uA more tail current, and 150 uA across a core device
   option klu
   alter vtune_src dc = $vt
-  tran 8p 23n 0 8p
+  * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
+  * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
+  tran 2p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran tstart when tank=0 rise=1 from=12n
   meas tran tstop when tank=0 rise=21 from=12n
@@ -77,7 +79,7 @@ foreach vt 0.2 0.6 1.0
 
   let vlow = $vt - 0.05
   alter vtune_src dc = $&vlow
-  tran 8p 23n 0 8p
+  tran 2p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran tstart when tank=0 rise=1 from=12n
   meas tran tstop when tank=0 rise=21 from=12n
@@ -87,7 +89,7 @@ foreach vt 0.2 0.6 1.0
 
   let vhigh = $vt + 0.05
   alter vtune_src dc = $&vhigh
-  tran 8p 23n 0 8p
+  tran 2p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran tstart when tank=0 rise=1 from=12n
   meas tran tstop when tank=0 rise=21 from=12n
@@ -97,7 +99,7 @@ foreach vt 0.2 0.6 1.0
 
   alter vtune_src dc = $vt
   alter iprobe dc = 150u
-  tran 8p 23n 0 8p
+  tran 2p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran tstart when tank=0 rise=1 from=12n
   meas tran tstop when tank=0 rise=21 from=12n
@@ -107,7 +109,7 @@ foreach vt 0.2 0.6 1.0
   alter iprobe dc = 0
 
   alter icore dc = 150u
-  tran 8p 23n 0 8p
+  tran 2p 23n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran tstart when tank=0 rise=1 from=12n
   meas tran tstop when tank=0 rise=21 from=12n

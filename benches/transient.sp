@@ -15,7 +15,9 @@ vtune_src tune_in 0 0.6
 
 .control
 save v(xdut.tankp) v(xdut.tankn) v(xload.gatep) v(xload.gaten)
-tran 8p 360n 0 8p
+* the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
+* step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
+tran 2p 360n 0 8p
 
 * last 20 periods
 let tank = v(xdut.tankp) - v(xdut.tankn)
