@@ -917,6 +917,23 @@ wire_group PINS_A TA
 wire_group PINS_V TV
 wire_group PINS_T TT
 
+# p+ ring to vss (the substrate) around the core pair, the tail row and the tail capacitors: a 0.6 um pSD
+# strip with its contacts and Metal1, below the tail's return, above the pair and the tail row and under
+# the reference row's tracks, outside the tail's left end and the tail capacitors' right edge
+proc ptie {x1 y1 x2 y2} {
+  rect psubdiff $x1 $y1 $x2 $y2
+  rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+  rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+set RING_L [expr {$TAIL_LEFT - 2.6}]
+set RING_R [expr {$CT_RIGHT + 2.0}]
+set RING_B -1.5
+set RING_T [expr {max($TAIL_ROW_TOP, $CORE_TOP) + 0.6}]
+ptie $RING_L $RING_B $RING_R [expr {$RING_B + 0.6}]
+ptie $RING_L $RING_T $RING_R [expr {$RING_T + 0.6}]
+ptie $RING_L $RING_B [expr {$RING_L + 0.6}] [expr {$RING_T + 0.6}]
+ptie [expr {$RING_R - 0.6}] $RING_B $RING_R [expr {$RING_T + 0.6}]
+
 # ports
 foreach {n x y} [list vdd [expr {$VDD_X + 2.0}] $TA(vdd) vss -59.0 $TA(vss) \
     iref [lindex [lindex $PINS_A(iref) 0] 0] $TA(iref) vtune [expr {$VAR_OUT + 1.0}] $TV(vtune) \
