@@ -185,4 +185,32 @@ The frequency moved up with rfmode in the same point, by 4.5 MHz for the core pa
 Single fingers and multi-finger transistors
 -------------------------------------------
 
-The sign-off's extraction writes every finger as a transistor of its own. The kit's models divide the outer fringe capacitance by ng, so 32 single fingers of 6/0.2 um give 292 fF of gate capacitance where one transistor of 32 fingers gives 255 fF (an .ac run of the device at 0.6 V, tt). The group's start-up row on the first drawing at tt, without rfmode, gave 2.2601 GHz and 2.54 mS of tank loss on single fingers against 2.3078 GHz and 1.63 mS on the merged netlist. Replacing only the core pair's fingers by its merged transistors accounts for the whole difference. With rfmode, single fingers give a margin of 6.45 and 1.07 mS at tt, below the loss without rfmode, where the merged netlist gives 3.36 and 1.94 mS. The substrate network and gate resistance of the RF mode scale with ng and w, which a single finger does not describe. The merged netlist describes each transistor as drawn and as the schematic gives it, so the group's own configuration now takes it too, as the macro's runs did. make rc-check compares its three runs on single fingers, because a resistance extraction cannot be merged, and its table says so.
+The sign-off's extraction writes every finger as a transistor of its own. The kit's models divide the outer fringe capacitance by ng, so 32 single fingers of 6/0.2 um give 292 fF of gate capacitance where one transistor of 32 fingers gives 255 fF (an .ac run of the device at 0.6 V, tt). The group's start-up row on the first drawing at tt, without rfmode, gave 2.2601 GHz and 2.54 mS of tank loss on single fingers against 2.3078 GHz and 1.63 mS on the merged netlist. Replacing only the core pair's fingers by its merged transistors accounts for the whole difference. With rfmode, single fingers gave a margin of 6.45 and 1.07 mS at tt, where the merged netlist gave 3.36 and 1.94 mS. That single-finger figure is withdrawn: it came from the group's harness with a wiring resistor of 0 Ohm, which ngspice sets to 1e-12 Ohm, and which halved the .ac's tank loss (the note on it below). Whether the figures without rfmode came from the same harness is not recorded. The substrate network and gate resistance of the RF mode scale with ng and w, which a single finger does not describe. The merged netlist describes each transistor as drawn and as the schematic gives it, so the group's own configuration now takes it too, as the macro's runs did. make rc-check compares its three runs on single fingers, because a resistance extraction cannot be merged, and its table says so.
+
+Tank wiring of the first drawing
+--------------------------------
+
+The first drawing ran tankp and tankn as 4 um TopMetal1 lines, 428 um from the coil pins at its bottom edge to the core at its top, and fed each core gate through single-cut via stacks. The extraction holds capacitance only, so no run saw the lines' 1.9 ohm and 0.24 nH a side or the gates' 40 ohm. The group was redrawn around the coil pins: the core pair sits at the pins, the fixed capacitors, the varactor segments and the seven bank branches follow along two 12 um lines of TopMetal2 over TopMetal1, and every joint is a via array. scripts/tank_wiring.py gives, on the built layout of the final sizes, 134.4 um from the pin to the farthest branch, 0.15 ohm and 0.083 nH of loop inductance a side over that length, 0.49 and 0.68 ohm of via path to the core's gates, and an equivalent series 4.1 and 4.4 pH with 0.055 and 0.063 ohm at band 111, which the top level carries. The pins first lay at the lines' end, 152 um from the farthest branch, over the budget of 150 um; the coil now lands over the middle of the pair, with the core's gate bus just behind it.
+
+The layout script takes every size from the schematic. A core pair narrower than the two lines, as the planted half-finger fault draws, put the tail's exits and the tail capacitors' TopMetal1 strap on the lines, and LVS found tankp and tankn shorted. The tail's exits now start outside the lines for any pair, bridged on Metal3 from the pair's end, which leaves the drawn pair of the product unchanged (an XOR of the two GDS found no difference).
+
+The first step of the rf-mode switches
+--------------------------------------
+
+With rfmode=1 on the bank switches, the coverage bench at slow stopped at band 110 at 1.0 V and band 111 at 0.2 V with "Timestep too small; time = 8e-14" on the new extraction, and every point from band 010 on at slow_cold and 1.32 V. The first step of ngspice is a hundredth of the print step, 0.08 ps for a print step of 8 ps, and from there the non-quasi-static charge of the switches did not converge. A larger iteration limit, a tighter or looser charge tolerance, gmin, rshunt, Gear integration and xmu changed nothing, and a reltol of 1e-5 or removing rfmode from the switches passed. A print step of 2 ps (0.5 ps gave the same) passes with the largest step kept at 8 ps: at band 111 and 0.2 V at slow, the frequency is 2.2502 GHz against 2.2499 GHz without rfmode on the switches, and the two points of band 111 take 20 s against 14 s. Every oscillating transient now prints every 2 ps (the wakeup's first run every 4 ps).
+
+A resistor of 0 Ohm in the group's harness
+------------------------------------------
+
+The group's harness held the wiring resistance as a parameter, 0 by default, for make rc-check. ngspice sets a resistor of 0 Ohm to 1e-12 Ohm, and the .ac on the single-finger netlist then gave 1.11 mS of tank loss and a margin of 6.21 at tt, where 1e-6 Ohm gave 2.32 mS and 2.88. The harness now puts a 0 V source in the resistor's place when the parameter is 0, which gives 2.32 mS.
+
+Re-centring with the wiring and the crossings
+---------------------------------------------
+
+Each attempt below is on the new drawing's merged extraction with the wiring estimate in the top level (coverage bench for the margins and bands, band bench at fast_cold for KVCO, the passive crossings from records/crossings.toml).
+
+1. Varactor segments of 22, 8 and 19 fingers with series cap_cmim of 21, 8 and 12.65 um, bank capacitors of 7.56 um, fixed capacitors of 10.6 um. Coverage margin 23.6 MHz at slow (2.180 to 2.524 GHz), 28.8 at fast and 1.08 V, 25.1 at slow_cold and 1.32 V, -24.3 with fast transistors and slow passives (2.151 to 2.476 GHz) and 27.8 with slow transistors and fast passives. KVCO was not run.
+2. Fixed capacitors of 10.05 um. Coverage margin 25.1 at slow, 24.6 and 23.0 at the two passive crossings, but a KVCO of up to 175.0 MHz/V at fast_cold band 000, over the limit of 125. The varactor had 1.2 times the fingers of the first drawing, whose KVCO peaked at 86.4. The rest of the rise was not split between the rf-mode varactor model and the new drawing's smaller gate nets.
+3. Varactor at 14, 5 and 12 fingers with series capacitors of 16.75, 6.3 and 10.05 um, bank capacitors of 7.2 um, fixed capacitors of 11.1 um. KVCO 39.2 to 101.1 MHz/V at fast_cold, coverage margin 7.7 at slow, -16.1 and -5.9 at the passive crossings: the bands span about 280 MHz, and the two passive crossings need about 300.
+4. Varactor at 15, 6 and 13 fingers with series capacitors of 17.35, 6.9 and 10.45 um, bank capacitors of 7.56 um again, fixed capacitors of 10.25 um. KVCO 44.7 to 116.9 MHz/V, coverage margin 8.4 at slow, 8.4 with fast transistors and slow passives (2.222 to 2.541 GHz) and -21.5 with slow transistors and fast passives (2.382 to 2.699 GHz): about 320 MHz of range, centred 30 MHz too high.
+5. ATTEMPT5

@@ -150,17 +150,17 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R25
      - A runt that clears only some flip-flops of the sequencer can leave settle high while ready is high.
      - high
-     - Issue 12 (the sequencer's hardening) takes it.
+     - Taken by the next revision, which hardens the sequencer and draws the whole macro.
      - not covered in this revision
    * - R26
      - The sequencer testbench passes its counts as parameters, so a wrong default count passes.
      - medium
-     - Issue 12 takes it.
+     - Taken by the next revision, which hardens the sequencer and draws the whole macro.
      - not covered in this revision
    * - R27
      - The model's envelope ignores bias_en, its flags can be unknown, and bad band codes or vtune read as good.
      - medium
-     - Issue 12 takes it.
+     - Taken by the next revision, which hardens the sequencer and the model and draws the whole macro.
      - not covered in this revision
    * - R28
      - Coverage missed at the crossings of transistor and passive corners: -32.7 MHz with ff transistors and wcs passives, -0.5 MHz with ss and bcs. At the five corners the binding figure was the overlap of adjacent bands at slow.
@@ -175,10 +175,10 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R30
      - The kit's sg13_lv models bring gate resistance, a substrate network and non-quasi-static charge only with rfmode=1, which no netlist set.
      - high
-     - rfmode=1 on the core pair, the bank switches and the varactor PMOS in their schematics. The sign-off's extraction copies it from each matched schematic device, and scripts/merge_fingers.py keeps it on the merged devices, adds it where a device lacks it, and stops where it disagrees with the schematic. A charge tolerance of 3e-13 C keeps the transients' run time near its old figure.
+     - rfmode=1 on the core pair, the bank switches and the varactor PMOS in their schematics. The sign-off's extraction copies it from each matched schematic device, and scripts/merge_fingers.py keeps it on the merged devices, adds it where a device lacks it, and sets the schematic's value where the extraction disagrees, with a note (the extraction gives it to the six bank bias switches that share a gate net with the bank switches). A charge tolerance of 3e-13 C keeps the transients' run time near its old figure, and the transients print every 2 ps so that their first step is small enough for the rf-mode switches.
      - every row of signoff/jamtank.toml, tests/test_merge_fingers.py, and the design note with the figures before and after
    * - R31
      - Parts of the revision that would make their own figures wrong: a wiring estimate lumped at the pins with the lines' whole inductance, a resistance extraction compared only with the capacitance-only netlist, a layout check run by pytest before the layout is built, a drawn buffer that moves the coil pins and the feed load, and an output-register count that looks at the flow's port buffers.
      - high
-     - The estimate weights each segment by the square of the capacitance beyond it, and each via stack by its own branch. make rc-check runs the start-up row three ways. The netlist check runs in make's extract recipe. The buffer and flow parts are taken by issue 12.
+     - The estimate weights each segment by the square of the capacitance beyond it, and each via stack by its own branch. make rc-check runs the start-up row three ways. The netlist check runs in make's extract recipe. The buffer and flow parts are taken by the next revision, which draws the whole macro.
      - tests/test_tank_wiring.py, make rc-check, the extract recipe; the buffer and flow parts are not covered in this revision
