@@ -53,7 +53,7 @@ test: unit signoff
 clean:
 	rm -rf build
 
-# records too long for CI, each written to build/ and copied by hand into doc/
+# records too long for CI, each written to build/, from where its figures are copied into doc/
 CROSSING_BENCHES := startup supply powerdown coverage band
 
 crossings: rtl extract
@@ -107,6 +107,7 @@ band-map: extract
 RC_CORNERS := tt slow slow_cold fast fast_cold
 
 rc-check: extract
+	rm -rf build/rc_check
 	mkdir -p build/rc_check
 	$(PYTHON) scripts/tank_wiring.py $(WIRING) > build/rc_check/wiring.txt
 	r=$$(awk '/^tank[pn]_r_eq_ohm_111 = / { sum += $$3; n++ } END { if (n == 2) printf "%.4f", sum / 2 }' \
@@ -115,6 +116,7 @@ rc-check: extract
 	  --out build/rc_check/capacitance > build/rc_check/capacitance.log && \
 	signoff sim records/oscillator_c.toml startup --corner $$corners --samples 0 --at wire_r=$$r \
 	  --out build/rc_check/estimate > build/rc_check/estimate.log && \
+	for d in build/rc_check/estimate/spec/startup/*_wire_r_*; do mv "$$d" "$${d%%_wire_r_*}"; done && \
 	signoff sim records/oscillator_rc.toml startup --corner $$corners --samples 0 \
 	  --out build/rc_check/resistance > build/rc_check/resistance.log && \
 	$(PYTHON) scripts/rc_check.py build/rc_check doc/rc_check_table.rst $(RC_CORNERS) --estimate-ohm $$r

@@ -213,4 +213,7 @@ Each attempt below is on the new drawing's merged extraction with the wiring est
 2. Fixed capacitors of 10.05 um. Coverage margin 25.1 at slow, 24.6 and 23.0 at the two passive crossings, but a KVCO of up to 175.0 MHz/V at fast_cold band 000, over the limit of 125. The varactor had 1.2 times the fingers of the first drawing, whose KVCO peaked at 86.4. The rest of the rise was not split between the rf-mode varactor model and the new drawing's smaller gate nets.
 3. Varactor at 14, 5 and 12 fingers with series capacitors of 16.75, 6.3 and 10.05 um, bank capacitors of 7.2 um, fixed capacitors of 11.1 um. KVCO 39.2 to 101.1 MHz/V at fast_cold, coverage margin 7.7 at slow, -16.1 and -5.9 at the passive crossings: the bands span about 280 MHz, and the two passive crossings need about 300.
 4. Varactor at 15, 6 and 13 fingers with series capacitors of 17.35, 6.9 and 10.45 um, bank capacitors of 7.56 um again, fixed capacitors of 10.25 um. KVCO 44.7 to 116.9 MHz/V, coverage margin 8.4 at slow, 8.4 with fast transistors and slow passives (2.222 to 2.541 GHz) and -21.5 with slow transistors and fast passives (2.382 to 2.699 GHz): about 320 MHz of range, centred 30 MHz too high.
-5. ATTEMPT5
+5. Fixed capacitors of 11.0 um. KVCO 41.4 to 108.7 MHz/V, coverage margin 9.1 at slow (2.201 to 2.517 GHz), -25.4 with fast transistors and slow passives (2.176 to 2.475 GHz) and 12.8 with slow transistors and fast passives (2.335 to 2.632 GHz). The larger fixed capacitance took range as well: about 300 MHz, where the crossings need 298.
+6. Fixed capacitors of 10.6 um, the sizes that stand. KVCO 43.1 to 113.3 MHz/V at fast_cold, coverage margin 8.9 at slow (2.227 to 2.555 GHz), 8.7 with fast transistors and slow passives (2.200 to 2.510 GHz) and 0.4 with slow transistors and fast passives (2.360 to 2.668 GHz).
+
+Coverage now holds at all four crossings, and KVCO stays under the aim of 115 MHz/V. The aim of 10 MHz of coverage margin at slow is missed by 1.1 MHz: the margin there is set by the overlap of adjacent bands, and more overlap needs more varactor, which KVCO at fast_cold band 000 does not leave room for, or smaller steps, which the crossings' range does not leave room for.

@@ -295,6 +295,9 @@ foreach s {0 2 1} {
     stack $far [expr {$ry + $rw / 2.0}] 1 3
     rect metal5 [expr {$side * ($plate - 0.1)}] $y [expr {$side * ($pout + 0.5)}] [expr {$vgt0 + 0.9}]
   }
+  # the segment's two vtune bars joined straight across on Metal3, under the series caps and between the
+  # lines, so that the differential channel current of the pair closes here and not through the trunks
+  rect metal3 [expr {-($plate + 0.66)}] $vy1 [expr {$plate + 1.46}] $vy2
   set y [expr {$y + max($lc + 1.2, $vgt0 + 0.9 - $y) + 0.6}]
 }
 set VAR_TOP $y
