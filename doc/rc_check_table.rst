@@ -13,51 +13,51 @@
      - Difference
    * - tt
      - 3.037
-     - 2.987
-     - 2.936
-     - 2.1930
-     - 2.2295
-     - 2.3617
+     - 2.988
+     - 3.125
+     - 2.1925
+     - 2.2290
+     - 2.2184
      - 0.0365
-     - 0.1687
-     - -78%
+     - 0.0259
+     - +41%
    * - slow
      - 2.547
      - 2.505
-     - 2.418
-     - 2.2920
-     - 2.3300
-     - 2.4828
-     - 0.0380
-     - 0.1908
-     - -80%
+     - 2.562
+     - 2.2917
+     - 2.3297
+     - 2.3434
+     - 0.0381
+     - 0.0517
+     - -26%
    * - slow_cold
      - 3.015
      - 2.965
-     - 2.864
-     - 2.2660
-     - 2.3042
-     - 2.4741
-     - 0.0382
-     - 0.2082
-     - -82%
-   * - fast
-     - 3.088
      - 3.037
-     - 2.898
-     - 2.0793
-     - 2.1142
-     - 2.3132
+     - 2.2658
+     - 2.3040
+     - 2.3333
+     - 0.0382
+     - 0.0676
+     - -43%
+   * - fast
+     - 3.089
+     - 3.038
+     - 3.118
+     - 2.0789
+     - 2.1138
+     - 2.1506
      - 0.0349
-     - 0.2338
-     - -85%
+     - 0.0717
+     - -51%
    * - fast_cold
-     - 3.601
+     - 3.602
      - 3.542
-     - 3.480
-     - 2.0859
-     - 2.1210
-     - 2.2655
+     - 3.722
+     - 2.0854
+     - 2.1206
+     - 2.1179
      - 0.0351
-     - 0.1797
-     - -80%
+     - 0.0325
+     - +8%
