@@ -217,3 +217,53 @@ Each attempt below is on the new drawing's merged extraction with the wiring est
 6. Fixed capacitors of 10.6 um, the sizes that stand. KVCO 43.1 to 113.3 MHz/V at fast_cold, coverage margin 8.9 at slow (2.227 to 2.555 GHz), 8.7 with fast transistors and slow passives (2.200 to 2.510 GHz) and 0.4 with slow transistors and fast passives (2.360 to 2.668 GHz).
 
 Coverage now holds at all four crossings, and KVCO stays under the aim of 115 MHz/V. The aim of 10 MHz of coverage margin at slow is missed by 1.1 MHz: the margin there is set by the overlap of adjacent bands, and more overlap needs more varactor, which KVCO at fast_cold band 000 does not leave room for, or smaller steps, which the crossings' range does not leave room for.
+
+The varactor's vtune return
+---------------------------
+
+The first make rc-check on the new drawing gave a start-up margin of 2.42 at slow on the resistance extraction, and the extraction added 0.17 to 0.23 mS of tank loss at the five corners, where the wiring estimate added 0.035 to 0.038 mS. A diagnostic .ac at the resonance of the resistance extraction (slow, core off), with the power in each extracted resistor summed by net, put 0.139 of the 0.200 mS on vtune: each segment's p and n PMOS carry opposite channel currents, and their vtune bars were joined only through the trunks outside both halves and the bias row's track below them. The diagnostic deck and its script were run outside the project and are not part of it. Each segment's two vtune bars are now joined straight across on Metal3 under the series capacitors. On the same diagnostic the resistors then hold 0.060 to 0.068 mS at tt, slow and fast: 0.022 to 0.030 mS in the bank switches' drain and source wiring, 0.023 to 0.024 mS in the two tank lines, 0.005 mS on vtune and about 0.004 mS on the varactor gate nets. The start-up margin on the resistance extraction is 2.56 at slow.
+
+make rc-check takes the extraction's part as the difference of two runs, the resistance extraction less the capacitance extraction, which also differ in capacitance. That difference gave 0.026 to 0.072 mS and disagrees with the estimate's 0.035 to 0.038 mS by -51 to +41%, against the 25% asked. The script does not model the bank branches' inner wiring, which holds about 40% of the extraction's loss. It is not mended in this revision, and signoff/pending says so.
+
+Phase noise with the RF mode
+----------------------------
+
+The CI run of this revision missed the phase-noise row at four corners: -111.26 dBc/Hz at fast band 000 and 0.2 V, -111.7 to -111.8 at tt, slow and fast_cold, and -112.4 at slow_cold, against -112 (phase_noise bench, extracted). At fast band 000 the tank term is -114.5 (loaded Q 6.3, 458 ohm, 1.77 Vpp, noise factor 7.3) and the pair's flicker term -116.2. The first drawing, without rfmode, had -119.7 and -114.6 for the same two terms at slow_cold. The phase_noise deck of that point was run again with the CI run's merged netlist edited, one change at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Total (dBc/Hz)
+     - Tank term
+     - Pair's flicker term
+   * - none
+     - -111.26
+     - -114.47
+     - -116.16
+   * - rfmode off on the bank switches
+     - -111.25
+     - -114.48
+     - -116.13
+   * - rfmode off on the varactor PMOS
+     - -112.37
+     - -115.42
+     - -116.84
+   * - rfmode off on the core pair
+     - -112.88
+     - -117.12
+     - -116.97
+   * - attempt 1: core pair at l = 0.26 um
+     - -110.11
+     - -113.69
+     - -114.70
+   * - attempt 2: core pair of 64 fingers a side
+     - -110.91
+     - -114.13
+     - -115.66
+   * - attempt 3: core pair of 16 fingers a side
+     - -111.30
+     - -114.53
+     - -116.24
+
+The three attempts edit the devices of the extracted netlist and were not drawn. None comes closer, so the row stands in signoff/pending with its best figure, -111.26 dBc/Hz. The RF mode's gate resistance and substrate network of the pair and the varactors cost 2.7 dB at this point, and the larger varactor that the crossings asked for raised the pair's flicker term through its sensitivity.

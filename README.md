@@ -18,13 +18,13 @@ jamtank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for the Bluetooth Low Energ
    en, clk_ref, rst_n --> [ sequencer ] --> bias_en, settle, core_en, ready
 ```
 
-The oscillator group (core, tail, bank, varactor and fixed capacitor) is drawn in Magic from the kit's device generators by layout/jamtank_oscillator.tcl, and every row of the macro is simulated on its extracted netlist. The coil and the buffer are not drawn and stay schematic.
+The oscillator group (core, tail, bank, varactor and fixed capacitor) is drawn in Magic from the kit's device generators by layout/jamtank_oscillator.tcl, around the coil pins: the core pair sits where the coil lands, and the fixed capacitors, the varactor segments and the bank branches follow along two 12 um tank lines of TopMetal2 over TopMetal1. Every row of the macro is simulated on its extracted netlist, with the tank's transistors in the kit's RF mode (rfmode=1) and the tank lines' series inductance and resistance, which no extraction holds, in the top level. The coil and the buffer are not drawn and stay schematic.
 
 ## Blocks
 
 | Subcircuit | File | Contents |
 |---|---|---|
-| jamtank | spice/jamtank.sp | Top level: oscillator group, coil, buffer, wire loads of the coil and buffer feeds |
+| jamtank | spice/jamtank.sp | Top level: oscillator group, coil, buffer, wire loads of the coil and buffer feeds, and each tank line's series L and R from scripts/tank_wiring.py |
 | jamtank_oscillator | spice/jamtank_oscillator.sp | Core, tail, bank, varactor and two fixed cap_cmim halves; the drawn group |
 | jamtank_core | spice/jamtank_core.sp | Cross-coupled sg13_lv PMOS pair, 2 x 192/0.2 um in common-centroid halves with dummies, wells at the tail node |
 | jamtank_tail | spice/jamtank_tail.sp | PMOS mirror from iref, ratio 12, 1200/1 um tail switched in its source, 0.3 MOhm and 20 pF gate-line filter with its settle bypass, 2 pF tail capacitor, bias legs for buffer and varactor taps |
@@ -48,7 +48,7 @@ The oscillator group (core, tail, bank, varactor and fixed capacitor) is drawn i
 | core_en | input | Core tail on |
 | lop, lon | output | Buffered LO, AC-coupled into the prescaler |
 
-The drawn group has its coil pins tankp and tankn at the bottom edge, on TopMetal1.
+The drawn group has its coil pins tankp and tankn on TopMetal2 at the bottom end of the tank lines, over the middle of the core pair, where the coil lands.
 
 ## Wake-up
 
@@ -114,7 +114,7 @@ Still listed in signoff/pending: the coverage at the passive crossings (doc/cros
 
 The sign-off command `signoff` is a tool that this project needs. It is installed on the machine and is not part of the project. `signoff run signoff/jamtank.toml` runs every bench of the configuration at every corner, with fixed-seed mismatch where a row asks for samples, holds each figure to the specification's limits in signoff/jamtank.limits.toml, and plants the faults listed in the configuration. `signoff run signoff/jamtank_oscillator.toml` checks the drawn group's DRC and LVS and its own start-up row on the extracted netlist, and plants the layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
 
-The macro's runs simulate build/extracted/jamtank_oscillator_merged.spice, which `make extract` writes from Magic's extraction of the drawn group (capacitance only) with the fingers of each transistor merged into one device by scripts/merge_fingers.py. The merge keeps every parasitic capacitor and every junction area, and makes the runs about ten times faster.
+The macro's runs simulate build/extracted/jamtank_oscillator_merged.spice, which `make extract` writes from Magic's extraction of the drawn group (capacitance only) with the fingers of each transistor merged into one device by scripts/merge_fingers.py. The merge carries each device's rfmode from the schematic, keeps every parasitic capacitor and every junction area, and makes the runs about ten times faster. The group's own configuration simulates the same merged netlist, because the kit's models give a transistor of ng fingers less fringe capacitance than ng single fingers. Before the merge, make's extract recipe runs scripts/tank_wiring.py on the built layout and stops unless the top level's series L and R of each tank line are within 10% of the script's figures at band 111 and the lines are within their budgets. The oscillating transients print every 2 ps and take steps of up to 8 ps, because from ngspice's first step of a hundredth of an 8 ps print step the rf-mode bank switches did not converge (doc/design_notes.rst). Every configuration runs with chgtol=3e-13, which keeps the rf-mode transistors' non-quasi-static charge from setting the time step.
 
 | Bench | Deck | Figures |
 |---|---|---|
@@ -168,6 +168,7 @@ make layout-png   # doc/jamtank_oscillator_layout.png from the built layout
 make crossings    # startup, supply, powerdown, coverage and band at the crossing corners, not in CI
 make band-fine    # the band bench on a 25 mV grid at band 000 and fast_cold, not in CI
 make band-map     # the model's band map on a 10 mV grid at every corner, not in CI
+make rc-check     # the group's start-up row on capacitance, with the wiring estimate and on a resistance extraction, not in CI (doc/rc_check_table.rst)
 make model-params # the model's tt parameters for the sequencer testbench (tb/jamtank_model_tt.params)
 python3 scripts/datasheet_plots.py build/signoff/jamtank doc/plots   # the datasheet's plots
 ```
@@ -187,5 +188,6 @@ make test is what CI runs (.ci/run). It needs ngspice 45, Icarus Verilog, Magic,
 | doc/phase_noise.rst | How the phase-noise estimate is made, and what it leaves out |
 | doc/crossings.rst | The crossing corners and what the blocks gave there |
 | doc/band_fine.rst | The 25 mV tune grid at the worst case of KVCO |
+| doc/rc_check_table.rst | The group's start-up row three ways, for the wiring estimate (make rc-check, generated) |
 | doc/jamtank_oscillator_layout.png | The drawn group, made by scripts/layout_png.py |
 | signoff/pending | Every row, part and fault of the specification that is not met or not built yet |
