@@ -266,4 +266,4 @@ The CI run of this revision missed the phase-noise row at four corners: -111.26 
      - -114.53
      - -116.24
 
-The three attempts edit the devices of the extracted netlist and were not drawn. None comes closer, so the row stands in signoff/pending with its best figure, -111.26 dBc/Hz. The RF mode's gate resistance and substrate network of the pair and the varactors cost 2.7 dB at this point, and the larger varactor that the crossings asked for raised the pair's flicker term through its sensitivity.
+The three attempts edit the devices of the extracted netlist and were not drawn. None comes closer, so the row stands in signoff/pending with its best figure, -111.26 dBc/Hz. Turning the RF mode off on the pair and on the varactors, one at a time, gained 1.6 and 1.1 dB at this point; the RF mode is the kit's description of these devices and stays on.
