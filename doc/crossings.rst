@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's ranges allow corners that the sign-off's five do not reach: fast transistors and hot at the lowest supply, and the passives at one extreme against the transistors at the other. `make crossings` runs the startup, supply, powerdown, coverage and band benches once at each of them, outside CI, on the extracted oscillator group with the buffer and coil as schematic. The passive crossings are corners of records/crossings.toml, which includes signoff/jamtank.toml. The figures below come from the run of 2026-12-24 on the commit that introduced this page (build/crossings/fast_low_supply.log and build/crossings/passives.log, the band figures the worst of the eight bands), and are extracted.
+The specification's ranges allow corners that the sign-off's five do not reach: fast transistors and hot at the lowest supply, slow transistors and cold at the highest supply, and the passives at one extreme against the transistors at the other. `make crossings` runs the startup, supply, powerdown, coverage and band benches once at each of them, outside CI, on the extracted oscillator group (second drawing, tank transistors in the kit's RF mode, the tank wiring's series L and R in the top level) with the buffer and coil as schematic. The passive crossings are corners of records/crossings.toml, which includes signoff/jamtank.toml. The figures below come from the run of 2026-12-25 at commit bfeec42, whose circuits and layout are those of commit 13c898b (build/crossings/fast_low_supply.log, slow_cold_high_supply.log and passives.log; the band figures are the worst of the eight bands), and are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -9,57 +9,69 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
    * - Row
      - Limit
      - fast at 1.08 V (ff, 85 C, bcs)
+     - slow_cold at 1.32 V (ss, -20 C, wcs)
      - ff, 1.32 V, 85 C, res and cap wcs
      - ss, 1.08 V, 85 C, res and cap bcs
+
    * - Coverage margin (MHz)
      - at least 0
-     - 9.6
-     - -32.7 (bands 2.203 to 2.467 GHz)
-     - -0.5 (bands 2.361 to 2.631 GHz)
+     - 12.6 (bands 2.326 to 2.616 GHz)
+     - 9.0 (bands 2.229 to 2.562 GHz)
+     - 8.5 (bands 2.200 to 2.509 GHz)
+     - 0.9 (bands 2.359 to 2.666 GHz)
    * - KVCO, lowest (MHz/V)
      - at least 25
-     - 30.4
+     - 34.3
+     - 32.7
      - 35.2
-     - 43.4
+     - 48.0
    * - KVCO, highest (MHz/V)
      - at most 125
-     - 82.7
-     - 65.5
-     - 86.4
+     - 112.4
+     - 99.3
+     - 100.1
+     - 110.5
    * - Tank amplitude, lowest (mVpp)
      - at least 400
-     - 1939
-     - 1897
-     - 1975
+     - 1579
+     - 1713
+     - 1558
+     - 1629
    * - LO swing, lowest (mVpp)
      - at least 250
-     - 927
-     - 1076
-     - 952
+     - 794
+     - 1039
+     - 905
+     - 826
    * - Start-up margin, band 111 at 1.0 V
      - at least 2
-     - 3.30
-     - 3.07
-     - 3.13
+     - 2.69
+     - 2.90
+     - 2.53
+     - 2.53
    * - Supply current (mA)
      - at most 9
-     - 4.88
-     - 5.34
-     - 4.52
+     - 4.98
+     - 5.21
+     - 5.42
+     - 4.59
    * - Power-down current (uA)
      - at most 2
      - 0.25
+     - 0.0005
      - 0.28
      - 0.015
    * - Largest terminal-pair voltage (V)
      - at most 1.5
-     - 1.11
-     - 1.36
-     - 1.14
+     - 1.10
+     - 1.37
+     - 1.35
+     - 1.12
    * - Prescaler copy tail above saturation (mV)
      - at least 0
-     - 136
-     - 312
-     - 32
+     - 129
+     - 207
+     - 302
+     - 28
 
-Every block keeps working at the three crossings. The coverage row is missed at both passive crossings. With the caps at wcs and fast transistors the highest band reaches only 2.467 GHz at 0.2 V, and with the caps at bcs and slow transistors the lowest band stops at 2.361 GHz, so the bands would need about 35 MHz more range in all, which the 8 bands and the varactor's span do not give. The case is listed in signoff/pending and not kept as a row, because a fix needs a wider varactor or more band steps, and with them new layout.
+Every row is met at all four crossings, coverage too. The least margin is 0.9 MHz with slow transistors and fast passives, where the lowest band stops at 2.359 GHz at 1.0 V. The first drawing missed coverage at both passive crossings (-32.7 and -0.5 MHz); the larger varactor and the re-centred bank and fixed capacitor of the second drawing (doc/design_notes.rst) bring both in. Power-down at fast misses the stretch limit of 0.2 uA at the crossings as at the fast corner, and stretch rows gate nothing.
