@@ -75,7 +75,7 @@ Four choices need a word, because each moved the error by 0.2 to 0.8% (doc/desig
 - The harmonic currents that the drive absorbs flow into the tank in the running oscillator, and their reactive power lowers the frequency (Groszkowski). Their share, sum(n / (n^2 - 1) |I_n|^2) / (w^2 C |V_1|^2) for n = 3 and 5, is added to C_core(A). It is about 0.25% of the tank capacitance at tt (drive at 2.5222 GHz and 2.22 Vpp, extracted group).
 - The tune line is held through about 80 Ohm, as in the band deck, because the varactors' common current at 2f lifts a 10 kOhm line and lowers the frequency by about 0.3%.
 
-The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.84 at tt, model bench), because the drawn varactor's gate nodes carry wiring that the schematic lacks. The current-limited bound (8 / pi) I_tail / G sets the amplitude at some band codes and tune voltages at tt and slow, and the balance sets it everywhere at fast (model bench runs of the parameter set in the CI run at commit af45ec4, extracted group).
+The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.94 at tt on the second drawing, make model-params of 2026-12-25; 0.84 on the first), because the drawn varactor's gate nodes carry wiring that the schematic lacks. The current-limited bound (8 / pi) I_tail / G sets the amplitude at some band codes and tune voltages at tt and slow, and the balance sets it everywhere at fast (model bench runs of the parameter set in the CI run at commit af45ec4, on the first drawing, extracted group; not read again on the second).
 
 Comparison
 ----------
