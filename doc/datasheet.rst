@@ -22,7 +22,7 @@ Block diagram
 
        en, clk_ref, rst_n --> [ sequencer ] --> bias_en, settle, core_en, ready
 
-The oscillator group (core, tail, bank, varactor and fixed capacitor) is the drawn layout, 303.9 by 510.1 um. The coil and the buffer are not drawn. The sequencer is synthesised logic on the logic supply.
+The oscillator group (core, tail, bank, varactor and fixed capacitor) is the drawn layout, 450.0 by 191.1 um, with the core pair at the coil pins and two 12 um tank lines of TopMetal2 over TopMetal1. The coil and the buffer are not drawn. The sequencer is synthesised logic on the logic supply.
 
 .. image:: jamtank_oscillator_layout.png
    :width: 300
@@ -59,7 +59,7 @@ Pins
      - Core tail on
    * - tankp, tankn
      - inout
-     - Coil pins on TopMetal1, at the bottom edge of the drawn group
+     - Coil pins on TopMetal2, at the bottom end of the tank lines over the middle of the core pair
    * - lop, lon
      - output
      - Buffered LO, AC-coupled into the prescaler input
@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit af45ec4 (spec/values.csv of signoff/jamtank.toml).
+Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit e9ea81f (spec/values.csv of signoff/jamtank.toml), on the second drawing with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. The phase noise misses its limit of -112 dBc/Hz at four corners, by up to 0.74 dB, and stands open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -128,49 +128,49 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - Unit
      - Bench
    * - Lowest band edge, 0.2 to 1.0 V
-     - 2.229
-     - 2.280
-     - 2.331
+     - 2.227
+     - 2.278
+     - 2.330
      - GHz
      - coverage
    * - Highest band edge, 0.2 to 1.0 V
-     - 2.512
-     - 2.552
-     - 2.590
+     - 2.554
+     - 2.591
+     - 2.624
      - GHz
      - coverage
    * - Coverage margin inside 2.36 to 2.50 GHz
-     - 5.0
-     - 8.3
-     - 10.6
+     - 8.8
+     - 11.3
+     - 13.4
      - MHz
      - coverage
    * - KVCO, every band, 0.2 to 1.0 V
      - 31.7
-     - 43.6 to 80.4
-     - 86.4
+     - 43.1 to 105.8
+     - 112.7
      - MHz/V
      - band
    * - Differential tank amplitude
-     - 1828
-     - 1989
+     - 1522
+     - 1660
      -
      - mVpp
      - band
    * - LO swing at the prescaler input
-     - 983
-     - 1062
+     - 848
+     - 924
      -
      - mVpp
      - band
    * - Start-up margin, band 111 at 1.0 V
-     - 2.79
-     - 3.37
-     - 4.01
+     - 2.33
+     - 2.76
+     - 3.25
      -
      - startup
    * - Start-up margin with mismatch, slow
-     - 2.76
+     - 2.32
      -
      -
      -
@@ -183,20 +183,20 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - wakeup
    * - Amplitude error from ready on
      -
-     - 0.83
-     - 1.72
+     - 0.33
+     - 1.11
      - %
      - wakeup
    * - Phase noise at 1 MHz, estimate
      -
-     - -113.2
-     - -112.9
+     - -111.7
+     - -111.3
      - dBc/Hz
      - phase_noise
    * - Supply current, tt
      -
-     - 5.01
-     - 5.05
+     - 5.10
+     - 5.16
      - mA
      - supply, max with mismatch
    * - Power-down current
@@ -207,28 +207,28 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - powerdown
    * - Largest terminal-pair voltage, core and bank switch
      -
-     - 1.23
-     - 1.36
+     - 1.24
+     - 1.35
      - V
      - band
    * - Model frequency against transistors, 9 points
      -
-     - 0.14
-     - 0.32
+     - 0.18
+     - 0.31
      - %
      - model
    * - Overlap of adjacent bands, model
-     - 8.9
-     - 15.1
-     - 20.8
+     - 18.2
+     - 24.0
+     - 29.8
      - MHz
      - model
 
-Frequency against vtune for every band at tt, slow and fast (extracted group, band bench):
+Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit e9ea81f):
 
 .. image:: plots/tuning.png
 
-KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench):
+KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit e9ea81f):
 
 .. image:: plots/kvco.png
 
@@ -254,21 +254,21 @@ Wake-up
      - 4 cycles after core_en
      - 437.5 ns
 
-A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit af45ec4), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.7% of its final value from ready on (worst corner, fast).
+A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit e9ea81f), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.1% of its final value from ready on (worst corner, fast).
 
 .. image:: plots/wakeup.png
 
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000 at vtune 0.2 V. The terms at tt and slow (extracted group, phase_noise bench):
+The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000 at vtune 0.2 V. The terms at tt and slow (extracted group, phase_noise bench, CI run at commit e9ea81f):
 
 .. image:: plots/phase_noise.png
 
 Band map
 --------
 
-The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 37 MHz at the top and 29 MHz at the bottom, and each band tunes over 43 to 55 MHz between 0.2 and 1.0 V (model, make band-map).
+The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 42 MHz at the top and 32 MHz at the bottom (at 0.2 V), and each band tunes over 54 to 71 MHz between 0.2 and 1.0 V (model, make band-map of 2026-12-25 on the second drawing, extracted group).
 
 Real-number model
 -----------------
@@ -279,9 +279,9 @@ Integration notes
 -----------------
 
 - The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a 10 kOhm line lifts by enough to lower the frequency by about 0.3% against a stiff line (model bench drive at tt). The loop filter's last capacitor should sit next to the macro.
-- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 8.9 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit af45ec4).
+- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 18.2 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit e9ea81f).
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
-- The coil connects to tankp and tankn on TopMetal1, with its centre tap on vss. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
+- The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.1 and 4.4 pH and 0.057 and 0.065 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
 - lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.
 - The sequencer runs from the 32 MHz reference. Its counts are parameters of rtl/jamtank_sequencer.sv. The flow (flow/run) closes it at the slow and fast corners with a 5% derate.
 

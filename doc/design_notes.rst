@@ -190,7 +190,7 @@ The sign-off's extraction writes every finger as a transistor of its own. The ki
 Tank wiring of the first drawing
 --------------------------------
 
-The first drawing ran tankp and tankn as 4 um TopMetal1 lines, 428 um from the coil pins at its bottom edge to the core at its top, and fed each core gate through single-cut via stacks. The extraction holds capacitance only, so no run saw the lines' 1.9 ohm and 0.24 nH a side or the gates' 40 ohm. The group was redrawn around the coil pins: the core pair sits at the pins, the fixed capacitors, the varactor segments and the seven bank branches follow along two 12 um lines of TopMetal2 over TopMetal1, and every joint is a via array. scripts/tank_wiring.py gives, on the built layout of the final sizes, 134.4 um from the pin to the farthest branch, 0.15 ohm and 0.083 nH of loop inductance a side over that length, 0.49 and 0.68 ohm of via path to the core's gates, and an equivalent series 4.1 and 4.4 pH with 0.055 and 0.063 ohm at band 111, which the top level carries. The pins first lay at the lines' end, 152 um from the farthest branch, over the budget of 150 um; the coil now lands over the middle of the pair, with the core's gate bus just behind it.
+The first drawing ran tankp and tankn as 4 um TopMetal1 lines, 428 um from the coil pins at its bottom edge to the core at its top, and fed each core gate through single-cut via stacks. The extraction holds capacitance only, so no run saw the lines' 1.9 ohm and 0.24 nH a side or the gates' 40 ohm. The group was redrawn around the coil pins: the core pair sits at the pins, the fixed capacitors, the varactor segments and the seven bank branches follow along two 12 um lines of TopMetal2 over TopMetal1, and every joint is a via array. scripts/tank_wiring.py gives, on the built layout of the sizes that stand (make extract in the CI run at commit e9ea81f), 133.6 um from the pin to the farthest branch, 0.137 and 0.139 ohm and 0.079 nH of loop inductance a side over that length, 0.49 and 0.68 ohm of via path to the core's gates, and an equivalent series 4.07 and 4.35 pH with 0.057 and 0.065 ohm at band 111, which the top level carries. The pins first lay at the lines' end, 152 um from the farthest branch, over the budget of 150 um; the coil now lands over the middle of the pair, with the core's gate bus just behind it.
 
 The layout script takes every size from the schematic. A core pair narrower than the two lines, as the planted half-finger fault draws, put the tail's exits and the tail capacitors' TopMetal1 strap on the lines, and LVS found tankp and tankn shorted. The tail's exits now start outside the lines for any pair, bridged on Metal3 from the pair's end, which leaves the drawn pair of the product unchanged (an XOR of the two GDS found no difference).
 

@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The first drawing ran tankp and tankn as 4 um TopMetal1 lines, 428 um from the coil pins at the bottom edge to the core at the top, with the varactor and the core (about 0.85 of the tank capacitance) at the far end: 1.9 ohm and 0.24 nH a side, which no run held. With a low estimate of it in the top level the coverage margin at slow fell from 5.0 to -16.5 MHz.
      - high
      - The group is redrawn around the coil pins with the core at the pins and TopMetal2 over TopMetal1 lines. scripts/tank_wiring.py computes each side's equivalent series L and R from the built layout, the top level carries them between the coil and the group, and the bands are re-centred with them in place.
-     - the wiring figures and their check in make's extract recipe (tests/test_tank_wiring.py), every row of signoff/jamtank.toml, and the rc-check record
+     - the wiring figures and their check in make's extract recipe (tests/test_tank_wiring.py), every row of signoff/jamtank.toml, and the rc-check record, whose 25% agreement with the resistance extraction is not met and stands in signoff/pending
    * - R21
      - Each core gate hung on single-cut via stacks, about 40 ohm a side against a tank loss near 4 mS. The group's start-up margin at slow was 1.79 on a resistance extraction against 2.71 with capacitance only.
      - high
@@ -145,7 +145,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R24
      - The layout script had grown to 976 lines with a size table that repeated the netlist, a row placer, a channel router and a spine allocator, whose generic rules made R20 to R22.
      - medium
-     - A hand floorplan with explicit placements, wires and via arrays. Sizes are read from the netlists at run time and checked by LVS.
+     - A hand floorplan with explicit placements, wires and via arrays. Sizes are read from the netlists at run time and checked by LVS. The script is 958 lines, not the few hundred that the plan asks for.
      - DRC and LVS of signoff/jamtank_oscillator.toml
    * - R25
      - A runt that clears only some flip-flops of the sequencer can leave settle high while ready is high.
@@ -175,7 +175,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R30
      - The kit's sg13_lv models bring gate resistance, a substrate network and non-quasi-static charge only with rfmode=1, which no netlist set.
      - high
-     - rfmode=1 on the core pair, the bank switches and the varactor PMOS in their schematics. The sign-off's extraction copies it from each matched schematic device, and scripts/merge_fingers.py keeps it on the merged devices, adds it where a device lacks it, and sets the schematic's value where the extraction disagrees, with a note (the extraction gives it to the six bank bias switches that share a gate net with the bank switches). A charge tolerance of 3e-13 C keeps the transients' run time near its old figure, and the transients print every 2 ps so that their first step is small enough for the rf-mode switches.
+     - rfmode=1 on the core pair, the bank switches and the varactor PMOS in their schematics. The sign-off's extraction copies it from each matched schematic device, and scripts/merge_fingers.py keeps it on the merged devices, adds it where a device lacks it, and sets the schematic's value where the extraction disagrees, with a note (the extraction gives it to the six bank bias switches that share a gate net with the bank switches). A charge tolerance of 3e-13 C cuts the rf-mode transients' run time by about two thirds against ngspice's default (one coverage point from 62 to 20 s, where it took 11 s without the RF mode), and the transients print every 2 ps so that their first step is small enough for the rf-mode switches.
      - every row of signoff/jamtank.toml, tests/test_merge_fingers.py, and the design note with the figures before and after
    * - R31
      - Parts of the revision that would make their own figures wrong: a wiring estimate lumped at the pins with the lines' whole inductance, a resistance extraction compared only with the capacitance-only netlist, a layout check run by pytest before the layout is built, a drawn buffer that moves the coil pins and the feed load, and an output-register count that looks at the flow's port buffers.

@@ -75,11 +75,11 @@ Four choices need a word, because each moved the error by 0.2 to 0.8% (doc/desig
 - The harmonic currents that the drive absorbs flow into the tank in the running oscillator, and their reactive power lowers the frequency (Groszkowski). Their share, sum(n / (n^2 - 1) |I_n|^2) / (w^2 C |V_1|^2) for n = 3 and 5, is added to C_core(A). It is about 0.25% of the tank capacitance at tt (drive at 2.5222 GHz and 2.22 Vpp, extracted group).
 - The tune line is held through about 80 Ohm, as in the band deck, because the varactors' common current at 2f lifts a 10 kOhm line and lowers the frequency by about 0.3%.
 
-The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.94 at tt on the second drawing, make model-params of 2026-12-25; 0.84 on the first), because the drawn varactor's gate nodes carry wiring that the schematic lacks. The current-limited bound (8 / pi) I_tail / G sets the amplitude at some band codes and tune voltages at tt and slow, and the balance sets it everywhere at fast (model bench runs of the parameter set in the CI run at commit af45ec4, on the first drawing, extracted group; not read again on the second).
+The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.94 at tt on the second drawing, make model-params of 2026-12-25; 0.84 on the first), because the drawn varactor's gate nodes carry wiring that the schematic lacks. On the second drawing the balance sets the amplitude at every band and loss point at tt, slow, fast and fast_cold, and the current-limited bound (8 / pi) I_tail / G sets it at every point at slow_cold (the parameter sets that the model bench wrote in the CI run at commit e9ea81f, extracted group, each band's loss at 2.2 to 2.7 GHz put through both bounds by a one-off script outside the project). On the first drawing the bound set it at some band codes and tune voltages at tt and slow (CI run at commit af45ec4).
 
 Comparison
 ----------
 
-The bench runs the model in Icarus (tb/jamtank_model_grid.sv) on a 10 mV grid from 0.15 to 1.05 V at every band code, and the macro's band deck (benches/band.sp) at bands 000, 011 and 111 on a grid of 0.2, 0.6 and 1.0 V. It prints the worst error of the nine points as freq_error_pct, the least overlap of adjacent bands over 0.2 to 1.0 V as band_overlap_mhz, and the model's own KVCO and coverage margin. The row model_agreement holds the error to 0.5% at every corner. In the CI run at commit af45ec4 the worst error was 0.32% (slow_cold), and every model figure ran against the extracted group. The own row model_band_overlap holds the overlap above 0 MHz, and catches the planted fault of an LSB capacitor at four times its area.
+The bench runs the model in Icarus (tb/jamtank_model_grid.sv) on a 10 mV grid from 0.15 to 1.05 V at every band code, and the macro's band deck (benches/band.sp) at bands 000, 011 and 111 on a grid of 0.2, 0.6 and 1.0 V. It prints the worst error of the nine points as freq_error_pct, the least overlap of adjacent bands over 0.2 to 1.0 V as band_overlap_mhz, and the model's own KVCO and coverage margin. The row model_agreement holds the error to 0.5% at every corner. In the CI run at commit e9ea81f the worst error was 0.31% (slow_cold), and every model figure ran against the extracted group of the second drawing. The own row model_band_overlap holds the overlap above 0 MHz, and catches the planted fault of an LSB capacitor at four times its area.
 
 `make band-map` runs the model bench at every corner and records the whole 10 mV band map in records/band_map.csv and its table in doc/band_map_table.rst. `make model-params` writes the tt parameters used by the sequencer testbench into tb/jamtank_model_tt.params.

@@ -69,44 +69,89 @@ rtl/jamtank_model.sv computes f = 1 / (2 pi sqrt(L (C_fixed + C_core(A) + C_bank
 
 ## Results
 
-Figures are from the CI run of .ci/run in a clean clone on 2026-12-24 (build/signoff/jamtank/report.json and spec/values.csv) at commit af45ec4, which added the model, the sequencer's testbench, reset test and flow, and the last planted faults. Its circuits and layout are those of commit 3624d64, and every figure that both runs gave is the same. Every row ran on the extracted oscillator group, with the buffer, coil and bench parts as schematic, so the sign-off's own report calls them "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
+Figures are from the CI run of .ci/run in a clean clone on 2026-12-25 at commit e9ea81f (build/signoff/jamtank/report.json and spec/values.csv). Its circuits and layout are those of commit 13c898b. Every row ran on the extracted oscillator group of the second drawing (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Whole macro oscillates, LO swing (mVpp) | at least 250 | 1120 | | | | | transient |
-| Coverage margin inside the bands (MHz) | at least 0 | 8.3 | 5.0 | 7.1 | 8.6 | 10.6 | coverage |
-| KVCO, lowest (MHz/V) | at least 25 | 43.6 | 38.4 | 38.4 | 31.7 | 37.8 | band |
-| KVCO, highest (MHz/V) | at most 125 | 80.4 | 74.1 | 84.1 | 77.7 | 86.4 | band |
-| Tank amplitude, lowest (mVpp) | at least 400 | 1989 | 1828 | 1876 | 2046 | 2119 | band |
-| LO swing, lowest (mVpp) | at least 250 | 1062 | 983 | 1019 | 1023 | 1044 | band |
-| Start-up margin, band 111 at 1.0 V | at least 2 | 3.37 | 2.79 | 3.27 | 3.44 | 4.01 | startup |
+| Whole macro oscillates, LO swing (mVpp) | at least 250 | 967 | | | | | transient |
+| Coverage margin inside the bands (MHz) | at least 0 | 11.3 | 8.8 | 10.0 | 11.7 | 13.4 | coverage |
+| KVCO, lowest (MHz/V) | at least 25 | 43.1 | 36.2 | 31.7 | 36.1 | 43.1 | band |
+| KVCO, highest (MHz/V) | at most 125 | 105.8 | 99.8 | 104.0 | 108.2 | 112.7 | band |
+| Tank amplitude, lowest (mVpp) | at least 400 | 1660 | 1522 | 1591 | 1665 | 1758 | band |
+| LO swing, lowest (mVpp) | at least 250 | 924 | 848 | 902 | 873 | 922 | band |
+| Start-up margin, band 111 at 1.0 V | at least 2 | 2.76 | 2.33 | 2.74 | 2.80 | 3.25 | startup |
 | Wake-up, enable to ready (ns) | at most 500 | 420.0 | 420.1 | 420.1 | 419.9 | 419.9 | wakeup |
-| Amplitude error from ready on (%) | at most 10 | 0.83 | 0.40 | 0.42 | 1.72 | 1.20 | wakeup |
-| Tail current error at ready (%) | at most 5 (own row) | 0.83 | 0.34 | 0.37 | 1.78 | 1.26 | wakeup |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | -113.2 | -113.1 | -112.9 | -113.5 | -113.5 | phase_noise |
-| Supply current (mA) | at most 9 | 5.01 | | | | | supply |
-| Power-down current (uA) | at most 2 | 0.005 | 0.015 | 0.0002 | 0.277 | 0.007 | powerdown |
-| Largest terminal-pair voltage of core and LSB switch (V) | at most 1.5 (own row) | 1.23 | 1.11 | 1.12 | 1.36 | 1.36 | band |
-| Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 175 | 28 | 32 | 317 | 315 | band |
-| Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.14 | 0.20 | 0.32 | 0.26 | 0.19 | model |
-| Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 15.1 | 8.9 | 11.8 | 17.6 | 20.8 | model |
+| Amplitude error from ready on (%) | at most 10 | 0.33 | 0.03 | 0.04 | 1.11 | 0.57 | wakeup |
+| Tail current error at ready (%) | at most 5 (own row) | 0.35 | 0.08 | 0.08 | 1.26 | 0.67 | wakeup |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | **-111.7** | **-111.8** | -112.4 | **-111.3** | **-111.7** | phase_noise |
+| Supply current (mA) | at most 9 | 5.10 | | | | | supply |
+| Power-down current (uA) | at most 2 | 0.005 | 0.015 | 0.0002 | 0.277 | 0.008 | powerdown |
+| Largest terminal-pair voltage of core and LSB switch (V) | at most 1.5 (own row) | 1.24 | 1.12 | 1.13 | 1.34 | 1.35 | band |
+| Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 167 | 26 | 29 | 307 | 305 | band |
+| Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.18 | 0.26 | 0.31 | 0.22 | 0.14 | model |
+| Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 24.0 | 18.2 | 20.3 | 27.7 | 29.8 | model |
 | Sequencer testbench failures | 0 | 0 | | | | | sequencer |
 | Unknown outputs after reset | 0 | 0 | | | | | sequencer |
 | Routing and rule violations of the sequencer | 0 | 0 | | | | | flow |
 | Setup slack at slow and fast, 5% derate (ns) | at least 0 | 14.11 | | | | | flow |
 | Hold slack at slow and fast, 5% derate (ns) | at least 0 | 0.115 | | | | | flow |
 
-With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.76 at slow and a worst supply current of 5.05 mA at tt. The coverage bench puts the bands at 2.280 to 2.552 GHz at tt, 2.229 to 2.512 GHz at slow and 2.331 to 2.590 GHz at fast_cold. The phase-noise row is met at every corner and band, worst at band 000. There the pair's own flicker noise (pn_fm_core, -114.6 dBc/Hz at slow_cold and 0.2 V) and the tank term (-119.7) make most of the sum. The stretch limit of -118 dBc/Hz is missed everywhere, and power-down at the stretch limit of 0.2 uA is missed at fast (0.28 uA). Stretch rows gate nothing. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.6 GHz (coil bench).
+Figures in bold miss their limit.
 
-The drawn group is 303.9 by 510.1 um (155,004 um2 by the LVS figure of the same CI run) with 3.6 pF of extracted wiring capacitance in all, and its own configuration signoff/jamtank_oscillator.toml ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.76, extracted) and the planted layout fault. The 25 mV grid and the crossing corners are recorded in doc/band_fine.rst and doc/crossings.rst. At the crossings every block keeps working, but the coverage row is missed where the passives sit at one extreme and the transistors at the other, and that case is listed in signoff/pending.
+signoff/jamtank.toml ended SIGNOFF OPEN: 26 of its 27 rows met on the extracted group and all four planted faults caught, and its only failing row, the phase noise, stands in signoff/pending. The phase noise misses -112 dBc/Hz at four corners, worst at band 000 and 0.2 V, where the tank term (-114.5 dBc/Hz at fast) and the pair's flicker term (-116.2) make most of the sum. The kit's RF mode, which the first drawing's runs did not carry, costs 1.6 dB on the core pair and 1.1 dB on the varactors at that point, and three attempts on the pair (0.26 um long, 64 fingers, 16 fingers) came no closer (doc/design_notes.rst, Phase noise with the RF mode). The row stays listed with its best figure, -111.26 dBc/Hz. The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (power-down at fast, 0.28 uA). Stretch rows gate nothing.
+
+With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.32 at slow and a worst supply current of 5.16 mA at tt. The coverage bench puts the bands at 2.278 to 2.591 GHz at tt, 2.227 to 2.554 GHz at slow and 2.330 to 2.624 GHz at fast_cold. The model's band overlap rose from 8.9 MHz to 18.2 MHz at slow, because each band now tunes over more than its step. The coverage margin at slow, 8.8 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.6 GHz (coil bench).
 
 The model rows and the logic rows hold a single figure for the whole run where the table leaves corners empty: the sequencer's benches and the flow have no corners, and the flow times its own slow and fast corners. The flow placed the sequencer in 35.3 by 35.3 um with 64 cells, 21 of them filler, and its worst hold slack is between the two synchronizer flops at fast.
 
-Four faults are planted, each as a patch to a copy. The core pair with half its fingers is caught by the coverage row (-141.0 MHz at fast_cold) and missed by the start-up row, which stays a listed miss in signoff/pending. The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the model's band overlap (-102.8 MHz at slow). ready counted with the bias count is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
+### The drawn group
 
-`signoff run --release` was run on both configurations at commit af45ec4. signoff/jamtank_oscillator.toml printed SIGNOFF PASS (DRC, LVS, extraction, its start-up row and its planted fault). signoff/jamtank.toml printed SIGNOFF FAIL with every spec row met (27 of 27) and 3 of 4 faults caught, because a release allows no open item and the start-up row's miss of the half-finger core still stands. That fault is caught by the coverage row from the same patch, and the start-up row cannot catch it (doc/design_notes.rst), so it stays listed rather than out of reach.
+The drawn group is 450.0 by 191.1 um (86,007 um2 by the LVS figure of the same CI run), with 2.6 pF of extracted wiring capacitance in all, where the first drawing was 303.9 by 510.1 um with 3.6 pF (CI run at commit af45ec4). The core pair sits at the coil pins, and the fixed capacitors, the varactor segments and the bank branches follow along the two tank lines, each n half mirrored from its p half. Its own configuration, signoff/jamtank_oscillator.toml, ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.39 at slow, extracted, fingers merged, the group alone with the lumped coil) and its planted tie-strip fault.
 
-Still listed in signoff/pending: the coverage at the passive crossings (doc/crossings.rst), the start-up row's miss of the half-finger core, and the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
+The tank lines, by scripts/tank_wiring.py on the built layout of the same CI run (make extract), against the budgets of the revised plan:
+
+| Figure, per side | Budget | tankp | tankn |
+|---|---|---|---|
+| Length from the coil pin to the farthest element (um) | at most about 150 | 133.6 | 133.6 |
+| Resistance over that length, at 2.4 GHz (ohm) | at most 0.3 | 0.137 | 0.139 |
+| Loop inductance over that length (nH) | at most 0.15 | 0.079 | 0.079 |
+| Via path to the core's gates (ohm) | at most 3 | 0.49 | 0.68 |
+| Equivalent series inductance, band 000 / 111 (pH) | | 1.54 / 4.07 | 1.75 / 4.35 |
+| Equivalent series resistance, band 000 / 111 (ohm) | | 0.073 / 0.057 | 0.085 / 0.065 |
+
+The top level (spice/jamtank.sp) carries the band 111 equivalents between the coil and the group, and make's extract recipe held them to the script's within 10% in the same run. By the design review's figures (review R20 to R24), the first drawing's lines were 428 um of 4 um TopMetal1 with 1.9 ohm and 0.24 nH a side, and its single-cut via stacks put about 40 ohm in each side's gate path.
+
+Each varactor gate node's extracted capacitance to every other net, p side against n side, by scripts/net_capacitance.py on the capacitance extraction (build/extracted/jamtank_oscillator.spice) of each drawing:
+
+| Varactor gate node | First drawing, p / n (fF) | Second drawing, p / n (fF) |
+|---|---|---|
+| gate0, biased from vss | 39.08 / 46.73 | 32.95 / 32.96 |
+| gate1, middle tap | 23.73 / 26.90 | 15.21 / 15.16 |
+| gate2, top tap | 32.57 / 35.89 | 26.92 / 26.85 |
+
+The first drawing is the layout script of commit af45ec4, extracted again on 2026-12-25 with that commit's make extract; the second is the extraction of the CI run at commit e9ea81f. On the first drawing the n nodes held 3.2 to 7.7 fF more than the p nodes; on the second the two sides differ by at most 0.07 fF.
+
+`make rc-check` (doc/rc_check_table.rst, run of 2026-12-24 on the circuits of commit eec212d, the same as 13c898b) gives a start-up margin of 2.56 at slow on the sign-off's resistance extraction, 2.55 on the capacitance extraction and 2.51 with the wiring estimate's resistance added, all on single fingers. The tank loss that the estimate adds (0.035 to 0.038 mS) and the loss that the extraction adds (0.026 to 0.072 mS) differ by -51 to +41%, against the 25% that the plan asks, and the wiring script is not mended in this revision: the extraction also holds the bank switches' drain and source wiring, which the script does not model, its resistance is the kit's sheet resistance at DC where the script's is at 2.4 GHz, and the difference of two runs moves with the two extractions' capacitance. signoff/pending lists it (rc-check).
+
+`make crossings` (doc/crossings.rst, run of 2026-12-25 on the circuits of commit 13c898b, extracted) meets every row it runs at the four crossing corners. The coverage margin is 12.6 MHz at fast and 1.08 V, 9.0 at slow_cold and 1.32 V, 8.5 with fast transistors and slow passives and 0.9 with slow transistors and fast passives, and KVCO stays within 32.7 to 112.4 MHz/V there.
+
+### Planted faults
+
+Four patches are planted, each on a copy, and all five cases were caught in the same CI run; the three that patch the layout were made again against the new layout script. The core pair with half its fingers is caught by the start-up row with mismatch (1.98 at slow, sample 2) and by the coverage row (-163.2 MHz at fast_cold); on the first drawing the start-up row missed it. The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the model's band overlap (-126.8 MHz at slow). ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml (six LU.b markers).
+
+### Open items
+
+`signoff run --release` was not run in this revision. A release allows no open item, and the phase noise is open. Still listed in signoff/pending, each with its reason:
+
+- jamtank:spec:phase_noise, missed after three recorded attempts (above);
+- rc-check, the 25% agreement of the wiring estimate with the resistance extraction (above);
+- coverage-margin-aim, 8.8 MHz at slow against an aim of 10;
+- tank-wiring and extraction-rfmode, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; and the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not;
+- jamtank_macro, the whole macro drawn with its LEF, which the next revision draws;
+- ci-time, .ci/run's 65.7 minutes against the aim of 30 (Run time, below);
+- layout-rule-script, the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
+
+layout/jamtank_oscillator.tcl is a hand floorplan with explicit placements, wires and via arrays, and no router or second table of sizes, but at 958 lines it is not the short script of a few hundred lines that the plan asks for.
 
 ![The drawn oscillator group](doc/jamtank_oscillator_layout.png)
 
@@ -140,24 +185,24 @@ The measurement scripts in scripts/ are product code with their own tests in tes
 
 ## Run time
 
-The times below are the wall time of each run in the CI run of 2026-12-24 at commit 3624d64, on the extracted group, with one ngspice thread a run and up to eight runs sharing the 8 cores. For the first 25 minutes `make crossings` ran beside it, so they are higher than on an idle machine. The model's time is from `make band-map` (five corners side by side), and the flow's from its own runs on this machine (85 s alone, 230 s beside other runs). Before the fingers were merged and KLU was used, one band point took about 75 s and a wakeup transient at slow did not finish within 30 minutes (doc/design_notes.rst).
+The times below are the wall time of each run in the CI run of 2026-12-25 at commit e9ea81f, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group of the second drawing with the tank's transistors in the RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores of an otherwise idle machine. The range is over the corners.
 
 | Bench | Runs at one corner | Wall time a run (s) |
 |---|---|---|
-| transient | 1, 360 ns from power-up | 259 |
-| coverage | 1, 16 points of 23 ns | 307 |
-| band | 8, one 240 ns transient of 19 points each | 254 |
-| startup | 1, two .ac sweeps | 2 |
-| wakeup | 1, 700 ns with d_cosim and a 40 ns steady-state run | 744 |
-| phase_noise | 2, 15 transients, 15 .noise and 6 .ac runs each | 267 |
-| supply | 1, 23 ns | 19 |
-| powerdown | 1, two 200 ns transients | 65 |
-| coil | 1, .ac | 0.5 |
-| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 48 ns, Icarus | about 320 |
+| transient | 1, 360 ns from power-up, tt only | 177 |
+| coverage | 1, 16 points of 23 ns | 305 to 395 |
+| band | 8, one 240 ns transient of 19 points each | 175 to 276 |
+| startup | 1, two .ac sweeps, and 8 mismatch samples at slow | about 1 |
+| wakeup | 1, 700 ns with d_cosim and a 40 ns steady-state run | 594 to 821 |
+| phase_noise | 2, 15 transients, 15 .noise and 6 .ac runs each | 275 to 427 |
+| supply | 1 at tt, and 8 mismatch samples | 21 to 30 |
+| powerdown | 1, two 200 ns transients | 51 to 77 |
+| coil | 1, .ac, tt only | under 1 |
+| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 48 ns, Icarus | 338 to 399 |
 | sequencer | 1, two Icarus runs, no corners | under 1 |
-| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 85 to 230 |
+| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 68 |
 
-In the CI run at commit af45ec4 the spec check of signoff/jamtank.toml took 34 minutes, its faults 13 minutes, and the whole of .ci/run 53 minutes, against an aim of 30. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS. The band and wakeup benches take two thirds of the CPU time.
+The whole of .ci/run took 65.7 minutes (02:01 to 03:07 UTC), against the aim of 30 minutes, and signoff/pending lists that (ci-time). The tests and the build took about a minute and a half, the spec check of signoff/jamtank.toml 2731 s, its four planted fault cases 1110 s, and signoff/jamtank_oscillator.toml under a minute. The spec check's runs add up to about 20,700 s, so eight cores cannot finish it in less than about 43 minutes as the benches stand; the band bench's 40 runs are 45% of that. Every oscillating transient became slower with the RF mode and the 2 ps print step that the rf-mode bank switches need (doc/design_notes.rst): the CI run at commit af45ec4, on the first drawing without the RF mode, took 53 minutes in all, with 34 minutes of spec check and 13 of faults. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS.
 
 ## Running
 
