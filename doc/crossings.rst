@@ -12,7 +12,6 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
      - slow_cold at 1.32 V (ss, -20 C, wcs)
      - ff, 1.32 V, 85 C, res and cap wcs
      - ss, 1.08 V, 85 C, res and cap bcs
-
    * - Coverage margin (MHz)
      - at least 0
      - 12.6 (bands 2.326 to 2.616 GHz)

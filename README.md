@@ -149,6 +149,7 @@ Four patches are planted, each on a copy, and all five cases were caught in the 
 - tank-wiring and extraction-rfmode, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; and the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not;
 - jamtank_macro, the whole macro drawn with its LEF, which the next revision draws;
 - ci-time, .ci/run's 65.7 minutes against the aim of 30 (Run time, below);
+- layout-script-length, the layout script's 958 lines against the few hundred asked (below);
 - layout-rule-script, the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
 
 layout/jamtank_oscillator.tcl is a hand floorplan with explicit placements, wires and via arrays, and no router or second table of sizes, but at 958 lines it is not the short script of a few hundred lines that the plan asks for.
