@@ -23,9 +23,12 @@ let first = 0.15
 let last = 1.05
 let step = 0.05
 let count = 1 + floor((last - first) / step + 0.5)
-let hold = 12n
-let settle = 2n
-let first_window = 12n
+* Each step settles for 3.5 ns and measures 8 periods. The varactor gates follow a tune step through their
+* 3 kOhm bias with about 1.3 ns, and this window leaves less than 0.05 MHz of that in a frequency.
+let hold = 8n
+let settle = 3.5n
+let first_window = 10n
+let periods = 8
 
 op
 let vdsat = @n.xload.xtail.nsg13_lv_nmos[vdss]
@@ -63,16 +66,17 @@ tran 2p $stop 0 8p
 let tank = v(xdut.tankp) - v(xdut.tankn)
 let lo = v(xload.gatep) - v(xload.gaten)
 
-* frequency over 20 periods in each window
+* frequency over the periods of each window
+let last_rise = periods + 1
 let k = 0
 while k < count
   let window = first_window + k * hold
   let {$table}.vtune[k] = first + k * step
   meas tran tstart when tank=0 rise=1 from=$&window
-  meas tran tstop when tank=0 rise=21 from=$&window
+  meas tran tstop when tank=0 rise=$&last_rise from=$&window
   meas tran tank_pp pp tank from=tstart to=tstop
   meas tran lo_pp pp lo from=tstart to=tstop
-  let {$table}.freq_hz[k] = 20 / (tstop - tstart)
+  let {$table}.freq_hz[k] = periods / (tstop - tstart)
   let {$table}.tank_vpp[k] = tank_pp
   let {$table}.lo_vpp[k] = lo_pp
   let k = k + 1

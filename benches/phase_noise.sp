@@ -66,54 +66,56 @@ foreach vt 0.2 0.6 1.0
   option klu
   alter vtune_src dc = $vt
   * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
-  * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
-  tran 2p 23n 0 8p
+  * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge. Each run
+  * measures 10 periods from 10 ns.
+  save v(xdut.tankp) v(xdut.tankn)
+  tran 2p 15n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
-  meas tran tstart when tank=0 rise=1 from=12n
-  meas tran tstop when tank=0 rise=21 from=12n
-  meas tran tank_pp pp tank from=12n to=23n
-  let freq = 20 / (tstop - tstart)
+  meas tran tstart when tank=0 rise=1 from=10n
+  meas tran tstop when tank=0 rise=11 from=10n
+  meas tran tank_pp pp tank from=tstart to=tstop
+  let freq = 10 / (tstop - tstart)
   set f_centre = "$&freq"
   set vpp = "$&tank_pp"
   destroy all
 
   let vlow = $vt - 0.05
   alter vtune_src dc = $&vlow
-  tran 2p 23n 0 8p
+  tran 2p 15n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
-  meas tran tstart when tank=0 rise=1 from=12n
-  meas tran tstop when tank=0 rise=21 from=12n
-  let freq = 20 / (tstop - tstart)
+  meas tran tstart when tank=0 rise=1 from=10n
+  meas tran tstop when tank=0 rise=11 from=10n
+  let freq = 10 / (tstop - tstart)
   set f_low = "$&freq"
   destroy all
 
   let vhigh = $vt + 0.05
   alter vtune_src dc = $&vhigh
-  tran 2p 23n 0 8p
+  tran 2p 15n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
-  meas tran tstart when tank=0 rise=1 from=12n
-  meas tran tstop when tank=0 rise=21 from=12n
-  let freq = 20 / (tstop - tstart)
+  meas tran tstart when tank=0 rise=1 from=10n
+  meas tran tstop when tank=0 rise=11 from=10n
+  let freq = 10 / (tstop - tstart)
   set f_high = "$&freq"
   destroy all
 
   alter vtune_src dc = $vt
   alter iprobe dc = 150u
-  tran 2p 23n 0 8p
+  tran 2p 15n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
-  meas tran tstart when tank=0 rise=1 from=12n
-  meas tran tstop when tank=0 rise=21 from=12n
-  let freq = 20 / (tstop - tstart)
+  meas tran tstart when tank=0 rise=1 from=10n
+  meas tran tstop when tank=0 rise=11 from=10n
+  let freq = 10 / (tstop - tstart)
   set f_tail = "$&freq"
   destroy all
   alter iprobe dc = 0
 
   alter icore dc = 150u
-  tran 2p 23n 0 8p
+  tran 2p 15n 0 8p
   let tank = v(xdut.tankp) - v(xdut.tankn)
-  meas tran tstart when tank=0 rise=1 from=12n
-  meas tran tstop when tank=0 rise=21 from=12n
-  let freq = 20 / (tstop - tstart)
+  meas tran tstart when tank=0 rise=1 from=10n
+  meas tran tstop when tank=0 rise=11 from=10n
+  let freq = 10 / (tstop - tstart)
   set f_core = "$&freq"
   destroy all
   alter icore dc = 0
@@ -122,6 +124,7 @@ foreach vt 0.2 0.6 1.0
   let ktail = ($f_tail - $f_centre) / 150u
   let kcore = ($f_core - $f_centre) / 150u
 
+  delete all
   option sparse
   * passive tank with the tail off: conductance and susceptance slope at the carrier
   alter vcore dc = 0

@@ -16,6 +16,44 @@ vtune_src tune_in 0 1.0
 itest xdut.tankn xdut.tankp dc 0 ac 1
 
 .control
+op
+let supply = v(vdd)
+set high = "$&supply"
+destroy $curplot
+
+* small-signal resonance of every band at vtune 0.6 V, for the bank's steps
+setplot new
+set table = $curplot
+let resonance = vector(8)
+alter vtune_src dc = 0.6
+foreach code 0 1 2 3 4 5 6 7
+  let level0 = ($code - 2 * floor($code / 2)) * $high
+  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * $high
+  let level2 = floor($code / 4) * $high
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  ac lin 221 1.9g 3.0g
+  let y = 1 / (v(xdut.tankp) - v(xdut.tankn))
+  let susceptance = imag(y)
+  meas ac fband when susceptance=0
+  let {$table}.resonance[$code] = fband
+  destroy $curplot
+  setplot $table
+end
+
+* steps between adjacent codes against their mean; the frequency falls as the code rises
+let steps = resonance[0, 6] - resonance[1, 7]
+let band_step_ratio = vecmin(steps) / mean(steps)
+let band_step_min_mhz = vecmin(steps) / 1e6
+echo "band_step_ratio = $&band_step_ratio"
+echo "band_step_min_mhz = $&band_step_min_mhz"
+alter vb0 dc = $high
+alter vb1 dc = $high
+alter vb2 dc = $high
+alter vtune_src dc = 1.0
+destroy $table
+
 * core running: resonance and net conductance at the balanced point
 ac lin 401 1.9g 2.7g
 let y = 1 / (v(xdut.tankp) - v(xdut.tankn))

@@ -19,10 +19,10 @@ ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
 save v(xdut.tankp) v(xdut.tankn) i(vsupply)
 * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
 * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
-tran 2p 23n 0 8p
+tran 2p 15n 0 8p
 let tank = v(xdut.tankp) - v(xdut.tankn)
-meas tran tstart when tank=0 rise=1 from=12n
-meas tran tstop when tank=0 rise=21 from=12n
+meas tran tstart when tank=0 rise=1 from=10n
+meas tran tstop when tank=0 rise=11 from=10n
 meas tran isupply avg i(vsupply) from=tstart to=tstop
 let idd_ma = -isupply * 1000
 echo "idd_ma = $&idd_ma"

@@ -33,11 +33,12 @@ ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
 .endif
 
 .control
-* wake-up from en, at 16 ps steps, since the envelope and not the exact frequency is wanted here
+* wake-up from en, at 16 ps steps, since the envelope and not the exact frequency is wanted here. The
+* record ends 550 ns after en, 50 ns past the wake-up limit and more than 100 ns past ready at its latest.
 save v(xdut.tankp) v(xdut.tankn) v(en) v(settle) v(core_en) v(ready) i(l.xdut.xcoil.lp) i(l.xdut.xcoil.ln)
 * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
 * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
-tran 4p 700n 0 16p
+tran 4p 600n 0 16p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let icoil = i(l.xdut.xcoil.lp) + i(l.xdut.xcoil.ln)
 set wr_singlescale
@@ -48,7 +49,7 @@ wrdata wake.txt vdiff en settle core_en ready icoil
 alterparam steady_state=1
 reset
 save v(xdut.tankp) v(xdut.tankn) i(l.xdut.xcoil.lp) i(l.xdut.xcoil.ln)
-tran 2p 40n 0 8p
+tran 2p 25n 0 8p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let icoil = i(l.xdut.xcoil.lp) + i(l.xdut.xcoil.ln)
 wrdata steady.txt vdiff icoil

@@ -269,3 +269,104 @@ The CI run of this revision missed the phase-noise row at four corners: -111.26 
      - -116.24
 
 The three attempts edit the devices of the extracted netlist and were not drawn. None comes closer, so the row stands in signoff/pending with its best figure, -111.26 dBc/Hz. Turning the RF mode off on the pair and on the varactors, one at a time, gained 1.6 and 1.1 dB at this point; the RF mode is the kit's description of these devices and stays on.
+
+Measurement windows and CI time
+-------------------------------
+
+.ci/run took 65.7 minutes at commit e9ea81f, where the revision aims at 45. The spec check's runs added up to about 20,700 s, and the band bench's 40 runs were about half of that. Each oscillating transient had settled for 12 ns before its first window and measured 20 periods, and each band bench step had a 12 ns hold. The windows now follow what each bench must resolve. The integration settings are unchanged (2 ps print step, 8 ps largest step), so each frequency keeps the trapezoidal rule's small offset described above.
+
+The band bench's KVCO is the difference of two frequencies 50 mV apart. At the limits of 25 and 125 MHz/V that difference is 1.25 and 6.25 MHz, so each frequency must be resolved to about 0.05 MHz, 4% of the smallest step. A diagnostic run of the band deck that wrote the tank waveform (extracted group, fast_cold, band 000, the largest steps) gave the frequency of every period. After each 50 mV step the frequency settles with a time constant of about 1.3 ns, which is the varactor gates' 3 kOhm bias against the series capacitors, and single periods scatter by about 0.04 MHz. Each step now settles for 3.5 ns and measures 8 periods, the hold is 8 ns and the first window starts at 10 ns, so one band takes 162 ns instead of 240 ns. Six periods in a 7 ns hold moved single frequencies by up to 0.054 MHz at fast_cold band 000 and 0.067 MHz at slow band 111, over the aim, and were not kept. The same case with the old and the new window (band bench, extracted, fast_cold, band 000):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - Old window (MHz)
+     - New window (MHz)
+     - Difference (MHz)
+   * - 0.15
+     - 2620.940
+     - 2620.931
+     - -0.009
+   * - 0.20
+     - 2615.730
+     - 2615.704
+     - -0.026
+   * - 0.25
+     - 2610.278
+     - 2610.276
+     - -0.002
+   * - 0.30
+     - 2604.784
+     - 2604.811
+     - +0.027
+   * - 0.35
+     - 2599.269
+     - 2599.285
+     - +0.015
+   * - 0.40
+     - 2593.677
+     - 2593.689
+     - +0.012
+   * - 0.45
+     - 2588.042
+     - 2588.042
+     - +0.000
+   * - 0.50
+     - 2582.625
+     - 2582.611
+     - -0.013
+   * - 0.55
+     - 2577.585
+     - 2577.577
+     - -0.008
+   * - 0.60
+     - 2573.009
+     - 2572.993
+     - -0.017
+   * - 0.65
+     - 2568.746
+     - 2568.721
+     - -0.025
+   * - 0.70
+     - 2564.629
+     - 2564.653
+     - +0.025
+   * - 0.75
+     - 2560.688
+     - 2560.656
+     - -0.033
+   * - 0.80
+     - 2556.825
+     - 2556.809
+     - -0.016
+   * - 0.85
+     - 2553.105
+     - 2553.137
+     - +0.033
+   * - 0.90
+     - 2549.622
+     - 2549.638
+     - +0.016
+   * - 0.95
+     - 2546.408
+     - 2546.392
+     - -0.016
+   * - 1.00
+     - 2543.397
+     - 2543.397
+     - +0.000
+   * - 1.05
+     - 2540.650
+     - 2540.650
+     - +0.000
+
+KVCO came out at 57.42 to 112.94 MHz/V with the new window, against 57.58 to 112.70 with the old, and the tank amplitude, LO swing, stress and prescaler tail figures did not change within 0.3 mV. The model bench runs the band deck at 0.2, 0.6 and 1.0 V, so its transients became shorter too, and its frequency error at slow was 0.258% against 0.26% in the CI run of e9ea81f.
+
+The coverage, phase_noise and supply benches start each transient from the operating point with the tune line behind its 10 kOhm source. The oscillation settles within about 7 ns of the kick, but the tune line follows the varactors' rectified current for longer, and the frequency of band 111 at 1.0 V (slow) still fell by about 0.08 MHz between 10 ns and the end of a 23 ns run. The coverage margin needs no finer resolution than 0.1 MHz against its 8.8 MHz at slow, and the phase-noise terms take differences of runs that settle alike. These benches now measure 10 periods from 10 ns in a 15 ns transient. At slow the coverage margin came out at 8.7872 MHz against 8.7866 MHz before. At fast band 000 the phase-noise estimate came out at -113.44 to -111.29 dBc/Hz against -113.46 to -111.26 dBc/Hz, and no term moved by more than 0.1 dB. At tt the supply current came out at 5.1027 mA against 5.1029 mA. The phase-noise deck now saves only the tank nodes in its transients.
+
+The wakeup record now ends at 600 ns, 550 ns after en, which is 50 ns past the wake-up limit and more than 100 ns past ready at its latest (487.5 ns). Its steady-state run is 25 ns long, and its last 20 periods still agree within 1% between their halves. At slow the bench gave ready at 420.06 ns as before, an amplitude error of 0.035% against 0.029% and a tail current error of 0.080% against 0.079%, in 390 s instead of 480 s.
+
+The bench time that remains is mostly time steps. The trapezoidal rule with reltol=1e-4 takes steps of about 2.3 ps while the tank oscillates, and the fixed-sequence tank noise source, whose value changes every 50 ps, restarts the step at each change, which adds about 15% of the steps. Both are kept, because the step size sets the frequency's accuracy and the noise source gives every transient its start from noise.
+
+The bank's LSB at four times its area was caught by the model's band overlap, which ran the whole model bench again at every corner. The start-up bench now also takes the small-signal resonance of every band at 0.6 V with the core running, and its own row holds the smallest step between adjacent codes to at least half the mean step. The design gives 0.86 to 0.88 at the five corners, and the planted fault gives -2.07 at fast_cold and -2.00 at slow, because code 001 then lands below code 010. The model case stays in the configuration for release runs. The core pair with half its fingers is still caught by the coverage row, which now takes 15 ns a point.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31. All are entered with what was done with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of CI's run time gave R35. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R10
      - About 35 us of simulated time over five corners may take 15 to 45 minutes on 8 cores.
      - medium
-     - CPU time of each bench is measured and recorded in the README. Frequency points settle for 12 ns and measure 20 periods.
+     - CPU time of each bench is measured and recorded in the README. The measurement windows follow R35.
      - README, bench CPU times and CI wall time
    * - C1
      - Tail-current noise, multiplied by the mirror ratio of 60, reaches the frequency through the amplitude-dependent capacitance and was not in the phase-noise sum.
@@ -182,3 +182,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - high
      - The estimate weights each segment by the square of the capacitance beyond it, and each via stack by its own branch. make rc-check runs the start-up row three ways. The netlist check runs in make's extract recipe. The buffer and flow parts are taken by the next revision, which draws the whole macro.
      - tests/test_tank_wiring.py, make rc-check, the extract recipe; the buffer and flow parts are not covered in this revision
+   * - R35
+     - .ci/run took 65.7 minutes on an idle 8-core machine, of the 120 that CI allows. The spec check's runs added up to about 20,700 s, half of it in the band bench, and two planted faults ran the coverage and model benches again at every corner. The drawn macro will put the buffer into every extracted run.
+     - high
+     - Each window cut to what its bench resolves, with nothing dropped: the band bench settles 3.5 ns and measures 8 periods a step (0.05 MHz), the coverage, phase_noise and supply transients measure 10 periods from 10 ns, the wakeup record ends 550 ns after en, and only measured nodes are saved. The bank's LSB fault is caught by an own row on the band steps from the start-up bench's .ac, and its model case runs at release only.
+     - the README's run-time table from the clean-clone CI run, and the old and new windows side by side in doc/design_notes.rst
