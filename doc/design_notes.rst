@@ -369,4 +369,6 @@ The wakeup record now ends at 600 ns, 550 ns after en, which is 50 ns past the w
 
 The bench time that remains is mostly time steps. The trapezoidal rule with reltol=1e-4 takes steps of about 2.3 ps while the tank oscillates, and the fixed-sequence tank noise source, whose value changes every 50 ps, restarts the step at each change, which adds about 15% of the steps. Both are kept, because the step size sets the frequency's accuracy and the noise source gives every transient its start from noise.
 
-The bank's LSB at four times its area was caught by the model's band overlap, which ran the whole model bench again at every corner. The start-up bench now also takes the small-signal resonance of every band at 0.6 V with the core running, and its own row holds the smallest step between adjacent codes to at least half the mean step. The design gives 0.86 to 0.88 at the five corners, and the planted fault gives -2.07 at fast_cold and -2.00 at slow, because code 001 then lands below code 010. The model case stays in the configuration for release runs. The core pair with half its fingers is still caught by the coverage row, which now takes 15 ns a point.
+The bank's LSB at four times its area was caught by the model's band overlap, which ran the whole model bench again at every corner. The start-up bench now also takes the small-signal resonance of every band at 0.6 V with the core running, and its own row holds the smallest step between adjacent codes to at least half the mean step. The design gives 0.86 to 0.88 at the five corners, and the planted fault gives -2.07 at fast_cold and -2.00 at slow, because code 001 then lands below code 010. The model case stays in the configuration for release runs.
+
+The core pair with half its fingers was caught by the coverage row and, by 0.003 to 0.018 in every sample, by the start-up row with mismatch. The sign-off runs a fault case's corners on one core, and in the CI run of commit 9c2d046 the coverage case took 16.3 minutes of the faults' 16.5 and the whole run 44.5 minutes. A second own row of the start-up bench holds the small-signal resonance of the lowest band, 111 at 1.0 V with the core running, below the lowest channel at 2.36 GHz. The design gives 2.207 to 2.313 GHz at the five corners (CI run of commit 9c2d046), and the half-finger patch gives 2.381 to 2.516 GHz, above the limit at every corner (startup bench on a patched copy, extracted). That case now runs in CI, with the start-up case, and the coverage case runs at release only.
