@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit e9ea81f (spec/values.csv of signoff/jamtank.toml), on the second drawing with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. The phase noise misses its limit of -112 dBc/Hz at four corners, by up to 0.74 dB, and stands open in signoff/pending.
+Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit 7af0588 (spec/values.csv of signoff/jamtank.toml), on the second drawing with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. The phase noise misses its limit of -112 dBc/Hz at four corners, by up to 0.71 dB, and stands open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
    * - Highest band edge, 0.2 to 1.0 V
      - 2.554
      - 2.591
-     - 2.624
+     - 2.625
      - GHz
      - coverage
    * - Coverage margin inside 2.36 to 2.50 GHz
@@ -146,9 +146,9 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - MHz
      - coverage
    * - KVCO, every band, 0.2 to 1.0 V
-     - 31.7
-     - 43.1 to 105.8
-     - 112.7
+     - 30.2
+     - 44.4 to 106.4
+     - 112.9
      - MHz/V
      - band
    * - Differential tank amplitude
@@ -183,7 +183,7 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - wakeup
    * - Amplitude error from ready on
      -
-     - 0.33
+     - 0.34
      - 1.11
      - %
      - wakeup
@@ -224,11 +224,11 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - MHz
      - model
 
-Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit e9ea81f):
+Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit 7af0588):
 
 .. image:: plots/tuning.png
 
-KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit e9ea81f):
+KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit 7af0588):
 
 .. image:: plots/kvco.png
 
@@ -254,14 +254,14 @@ Wake-up
      - 4 cycles after core_en
      - 437.5 ns
 
-A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit e9ea81f), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.1% of its final value from ready on (worst corner, fast).
+A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit 7af0588), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.1% of its final value from ready on (worst corner, fast).
 
 .. image:: plots/wakeup.png
 
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000 at vtune 0.2 V. The terms at tt and slow (extracted group, phase_noise bench, CI run at commit e9ea81f):
+The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000 at vtune 0.2 V. The terms at tt and slow (extracted group, phase_noise bench, CI run at commit 7af0588):
 
 .. image:: plots/phase_noise.png
 
@@ -279,7 +279,7 @@ Integration notes
 -----------------
 
 - The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a 10 kOhm line lifts by enough to lower the frequency by about 0.3% against a stiff line (model bench drive at tt). The loop filter's last capacitor should sit next to the macro.
-- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 18.2 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit e9ea81f).
+- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 18.2 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit 7af0588).
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
 - The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.1 and 4.4 pH and 0.057 and 0.065 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
 - lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.

@@ -69,25 +69,27 @@ rtl/jamtank_model.sv computes f = 1 / (2 pi sqrt(L (C_fixed + C_core(A) + C_bank
 
 ## Results
 
-Figures are from the CI run of .ci/run in a clean clone on 2026-12-25 at commit e9ea81f (build/signoff/jamtank/report.json and spec/values.csv). Its circuits and layout are those of commit 13c898b. Every row ran on the extracted oscillator group of the second drawing (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
+Figures are from the CI run of .ci/run in a clean clone on 2026-12-25 at commit 7af0588 (build/signoff/jamtank/report.json and spec/values.csv). Its circuits and layout are those of commit 13c898b, and its benches take the shorter measurement windows of this revision. Every row ran on the extracted oscillator group of the second drawing (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | Whole macro oscillates, LO swing (mVpp) | at least 250 | 967 | | | | | transient |
-| Coverage margin inside the bands (MHz) | at least 0 | 11.3 | 8.8 | 10.0 | 11.7 | 13.4 | coverage |
-| KVCO, lowest (MHz/V) | at least 25 | 43.1 | 36.2 | 31.7 | 36.1 | 43.1 | band |
-| KVCO, highest (MHz/V) | at most 125 | 105.8 | 99.8 | 104.0 | 108.2 | 112.7 | band |
+| Coverage margin inside the bands (MHz) | at least 0 | 11.3 | 8.8 | 10.0 | 11.8 | 13.4 | coverage |
+| KVCO, lowest (MHz/V) | at least 25 | 44.4 | 36.4 | 30.2 | 35.7 | 43.3 | band |
+| KVCO, highest (MHz/V) | at most 125 | 106.4 | 99.3 | 104.7 | 107.9 | 112.9 | band |
 | Tank amplitude, lowest (mVpp) | at least 400 | 1660 | 1522 | 1591 | 1665 | 1758 | band |
 | LO swing, lowest (mVpp) | at least 250 | 924 | 848 | 902 | 873 | 922 | band |
 | Start-up margin, band 111 at 1.0 V | at least 2 | 2.76 | 2.33 | 2.74 | 2.80 | 3.25 | startup |
 | Wake-up, enable to ready (ns) | at most 500 | 420.0 | 420.1 | 420.1 | 419.9 | 419.9 | wakeup |
-| Amplitude error from ready on (%) | at most 10 | 0.33 | 0.03 | 0.04 | 1.11 | 0.57 | wakeup |
-| Tail current error at ready (%) | at most 5 (own row) | 0.35 | 0.08 | 0.08 | 1.26 | 0.67 | wakeup |
+| Amplitude error from ready on (%) | at most 10 | 0.34 | 0.03 | 0.04 | 1.11 | 0.58 | wakeup |
+| Tail current error at ready (%) | at most 5 (own row) | 0.35 | 0.08 | 0.09 | 1.26 | 0.67 | wakeup |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | **-111.7** | **-111.8** | -112.4 | **-111.3** | **-111.7** | phase_noise |
 | Supply current (mA) | at most 9 | 5.10 | | | | | supply |
 | Power-down current (uA) | at most 2 | 0.005 | 0.015 | 0.0002 | 0.277 | 0.008 | powerdown |
 | Largest terminal-pair voltage of core and LSB switch (V) | at most 1.5 (own row) | 1.24 | 1.12 | 1.13 | 1.34 | 1.35 | band |
 | Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 167 | 26 | 29 | 307 | 305 | band |
+| Smallest band step over the mean step, small-signal | at least 0.5 (own row) | 0.87 | 0.86 | 0.87 | 0.88 | 0.88 | startup |
+| Lowest band's small-signal resonance (GHz) | at most 2.36 (own row) | 2.259 | 2.217 | 2.207 | 2.313 | 2.300 | startup |
 | Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.18 | 0.26 | 0.31 | 0.22 | 0.14 | model |
 | Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 24.0 | 18.2 | 20.3 | 27.7 | 29.8 | model |
 | Sequencer testbench failures | 0 | 0 | | | | | sequencer |
@@ -98,9 +100,9 @@ Figures are from the CI run of .ci/run in a clean clone on 2026-12-25 at commit 
 
 Figures in bold miss their limit.
 
-signoff/jamtank.toml ended SIGNOFF OPEN: 26 of its 27 rows met on the extracted group and all four planted faults caught, and its only failing row, the phase noise, stands in signoff/pending. The phase noise misses -112 dBc/Hz at four corners, worst at band 000 and 0.2 V, where the tank term (-114.5 dBc/Hz at fast) and the pair's flicker term (-116.2) make most of the sum. The kit's RF mode, which the first drawing's runs did not carry, costs 1.6 dB on the core pair and 1.1 dB on the varactors at that point, and three attempts on the pair (0.26 um long, 64 fingers, 16 fingers) came no closer (doc/design_notes.rst, Phase noise with the RF mode). The row stays listed with its best figure, -111.26 dBc/Hz. The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (power-down at fast, 0.28 uA). Stretch rows gate nothing.
+signoff/jamtank.toml ended SIGNOFF OPEN: 28 of its 29 items met on the extracted group and the four planted fault cases that CI runs caught, and its only failing row, the phase noise, stands in signoff/pending. The phase noise misses -112 dBc/Hz at four corners, worst at band 000 and 0.2 V (-111.29 dBc/Hz at fast), where the tank term (-114.5 dBc/Hz at fast) and the pair's flicker term (-116.2) make most of the sum. The kit's RF mode, which the first drawing's runs did not carry, costs 1.6 dB on the core pair and 1.1 dB on the varactors at that point, and three attempts on the pair (0.26 um long, 64 fingers, 16 fingers) came no closer (doc/design_notes.rst, Phase noise with the RF mode). The row stays listed with its best figure, -111.26 dBc/Hz from the longer windows of commit b2e3485, and -111.29 dBc/Hz in this run. The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (power-down at fast, 0.28 uA). Stretch rows gate nothing.
 
-With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.32 at slow and a worst supply current of 5.16 mA at tt. The coverage bench puts the bands at 2.278 to 2.591 GHz at tt, 2.227 to 2.554 GHz at slow and 2.330 to 2.624 GHz at fast_cold. The model's band overlap rose from 8.9 MHz to 18.2 MHz at slow, because each band now tunes over more than its step. The coverage margin at slow, 8.8 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.6 GHz (coil bench).
+With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.32 at slow and a worst supply current of 5.16 mA at tt. The coverage bench puts the bands at 2.278 to 2.591 GHz at tt, 2.227 to 2.554 GHz at slow and 2.330 to 2.625 GHz at fast_cold. The model's band overlap rose from 8.9 MHz to 18.2 MHz at slow, because each band now tunes over more than its step. The coverage margin at slow, 8.8 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench).
 
 The model rows and the logic rows hold a single figure for the whole run where the table leaves corners empty: the sequencer's benches and the flow have no corners, and the flow times its own slow and fast corners. The flow placed the sequencer in 35.3 by 35.3 um with 64 cells, 21 of them filler, and its worst hold slack is between the two synchronizer flops at fast.
 
@@ -137,7 +139,9 @@ The first drawing is the layout script of commit af45ec4, extracted again on 202
 
 ### Planted faults
 
-Four patches are planted, each on a copy, and all five cases were caught in the same CI run; the three that patch the layout were made again against the new layout script. The core pair with half its fingers is caught by the start-up row with mismatch (1.98 at slow, sample 2) and by the coverage row (-163.2 MHz at fast_cold); on the first drawing the start-up row missed it. The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the model's band overlap (-126.8 MHz at slow). ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml (six LU.b markers).
+Four patches are planted, each on a copy. CI runs five cases, and all were caught in the CI run of commit 7af0588. The core pair with half its fingers moves every band up, and is caught by the lowest band's small-signal resonance (2.381 to 2.516 GHz at the five corners, against at most 2.36) and by the start-up row with mismatch (1.982 to 1.997 at slow in the eight samples). The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the band step row (-2.00 to -2.07 against at least 0.5), because code 001 lands below code 010. ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
+
+Two more cases run only with `signoff run --release`, because the sign-off gives a fault case one core and each would run a long bench at five corners in turn: the half-finger core against the coverage row (-163.4 MHz at fast_cold in the CI run of commit 9c2d046, where that case took 16.3 of the run's 44.5 minutes) and the LSB fault against the model's band overlap (-126.8 MHz at slow in the CI run of commit e9ea81f). signoff/pending lists both (fault-cases-at-release).
 
 ### Open items
 
@@ -148,7 +152,7 @@ Four patches are planted, each on a copy, and all five cases were caught in the 
 - coverage-margin-aim, 8.8 MHz at slow against an aim of 10;
 - tank-wiring and extraction-rfmode, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; and the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not;
 - jamtank_macro, the whole macro drawn with its LEF, which the next revision draws;
-- ci-time, .ci/run's 65.7 minutes against the aim of 30 (Run time, below);
+- fault-cases-at-release, the two planted cases above that CI does not run;
 - layout-script-length, the layout script's 958 lines against the few hundred asked (below);
 - layout-rule-script, the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
 
@@ -186,24 +190,24 @@ The measurement scripts in scripts/ are product code with their own tests in tes
 
 ## Run time
 
-The times below are the wall time of each run in the CI run of 2026-12-25 at commit e9ea81f, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group of the second drawing with the tank's transistors in the RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores of an otherwise idle machine. The range is over the corners.
+The times below are the wall time of each run in the CI run of 2026-12-25 at commit 7af0588, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group of the second drawing with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners. One diagnostic band run outside CI, at the lowest priority (nice 19), shared the machine for 26 of the spec check's 30 minutes.
 
 | Bench | Runs at one corner | Wall time a run (s) |
 |---|---|---|
-| transient | 1, 360 ns from power-up, tt only | 177 |
-| coverage | 1, 16 points of 23 ns | 305 to 395 |
-| band | 8, one 240 ns transient of 19 points each | 175 to 276 |
-| startup | 1, two .ac sweeps, and 8 mismatch samples at slow | about 1 |
-| wakeup | 1, 700 ns with d_cosim and a 40 ns steady-state run | 594 to 821 |
-| phase_noise | 2, 15 transients, 15 .noise and 6 .ac runs each | 275 to 427 |
-| supply | 1 at tt, and 8 mismatch samples | 21 to 30 |
-| powerdown | 1, two 200 ns transients | 51 to 77 |
+| transient | 1, 360 ns from power-up, tt only | 147 |
+| coverage | 1, 16 points of 15 ns | 178 to 234 |
+| band | 8, one 162 ns transient of 19 points each | 100 to 178 |
+| startup | 1, ten .ac sweeps, and 8 mismatch samples at slow | 2 to 3 |
+| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 397 to 583 |
+| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 166 to 262 |
+| supply | 1 at tt, and 8 mismatch samples | 14 to 17 |
+| powerdown | 1, two 200 ns transients | 51 to 70 |
 | coil | 1, .ac, tt only | under 1 |
-| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 48 ns, Icarus | 338 to 399 |
+| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 268 to 344 |
 | sequencer | 1, two Icarus runs, no corners | under 1 |
-| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 68 |
+| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 62 |
 
-The whole of .ci/run took 65.7 minutes (02:01 to 03:07 UTC), against the aim of 30 minutes, and signoff/pending lists that (ci-time). The tests and the build took about a minute and a half, the spec check of signoff/jamtank.toml 2731 s, its four planted fault cases 1110 s, and signoff/jamtank_oscillator.toml under a minute. The spec check's runs add up to about 20,700 s, so eight cores cannot finish it in less than about 43 minutes as the benches stand; the band bench's 40 runs are 45% of that. Every oscillating transient became slower with the RF mode and the 2 ps print step that the rf-mode bank switches need (doc/design_notes.rst): the CI run at commit af45ec4, on the first drawing without the RF mode, took 53 minutes in all, with 34 minutes of spec check and 13 of faults. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS.
+The whole of .ci/run took 31.9 minutes (09:46 to 10:18 UTC), within the 45 minutes that the revision allows. The tests and the build took about a minute, the spec check of signoff/jamtank.toml 1792 s, its four planted fault cases that CI runs 35 s, and signoff/jamtank_oscillator.toml 27 s. The spec check's runs add up to about 13,300 s. The CI run at commit e9ea81f, with the windows of the previous revision, took 65.7 minutes, of which 2731 s in the spec check (about 20,700 s of runs) and 1110 s in the faults. The CI run at commit 9c2d046, with the new windows and the half-finger core's coverage case still in CI, took 44.5 minutes, of which 1608 s in the spec check (about 12,000 s of runs) and 992 s in the faults, 980 s of them in that one case. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS.
 
 ## Running
 
