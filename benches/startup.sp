@@ -42,7 +42,7 @@ foreach code 0 1 2 3 4 5 6 7
   setplot $table
 end
 
-* steps between adjacent codes against their mean; the frequency falls as the code rises
+* steps between adjacent codes over their mean, positive while the frequency falls with the code
 let steps = resonance[0, 6] - resonance[1, 7]
 let band_step_ratio = vecmin(steps) / mean(steps)
 let band_step_min_mhz = vecmin(steps) / 1e6

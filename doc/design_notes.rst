@@ -363,6 +363,8 @@ The band bench's KVCO is the difference of two frequencies 50 mV apart. At the l
 
 KVCO came out at 57.42 to 112.94 MHz/V with the new window, against 57.58 to 112.70 with the old, and the tank amplitude, LO swing, stress and prescaler tail figures did not change within 0.3 mV. The model bench runs the band deck at 0.2, 0.6 and 1.0 V, so its transients became shorter too, and its frequency error at slow was 0.258% against 0.26% in the CI run of e9ea81f.
 
+The CI run of commit 9c2d046 gave the lowest KVCO of all, 30.21 MHz/V at slow_cold band 111 near 0.8 V, where the CI run of commit e9ea81f had 31.7. A band run with the old window at that corner (extracted) put every frequency within 0.050 MHz of the new run's, but its two points at 0.80 and 0.85 V lay 0.038 MHz on either side, and a slope over 50 mV carries both errors. So the slopes read about 1.5 MHz/V apart at the flattest point, against a limit 5.2 MHz/V below it.
+
 The coverage, phase_noise and supply benches start each transient from the operating point with the tune line behind its 10 kOhm source. The oscillation settles within about 7 ns of the kick, but the tune line follows the varactors' rectified current for longer, and the frequency of band 111 at 1.0 V (slow) still fell by about 0.08 MHz between 10 ns and the end of a 23 ns run. The coverage margin needs no finer resolution than 0.1 MHz against its 8.8 MHz at slow, and the phase-noise terms take differences of runs that settle alike. These benches now measure 10 periods from 10 ns in a 15 ns transient. At slow the coverage margin came out at 8.7872 MHz against 8.7866 MHz before. At fast band 000 the phase-noise estimate came out at -113.44 to -111.29 dBc/Hz against -113.46 to -111.26 dBc/Hz, and no term moved by more than 0.1 dB. At tt the supply current came out at 5.1027 mA against 5.1029 mA. The phase-noise deck now saves only the tank nodes in its transients.
 
 The wakeup record now ends at 600 ns, 550 ns after en, which is 50 ns past the wake-up limit and more than 100 ns past ready at its latest (487.5 ns). Its steady-state run is 25 ns long, and its last 20 periods still agree within 1% between their halves. At slow the bench gave ready at 420.06 ns as before, an amplitude error of 0.035% against 0.029% and a tail current error of 0.080% against 0.079%, in 390 s instead of 480 s.
