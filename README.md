@@ -190,24 +190,24 @@ The measurement scripts in scripts/ are product code with their own tests in tes
 
 ## Run time
 
-The times below are the wall time of each run in the CI run of 2026-12-25 at commit 7af0588, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group of the second drawing with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners. One diagnostic band run outside CI, at the lowest priority (nice 19), shared the machine for 26 of the spec check's 30 minutes.
+The times below are the wall time of each run in the CI run of 2026-12-25 at commit 0923272, on an idle machine, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group of the second drawing with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners. That run's spec/values.csv is identical, line for line, to the one of commit 7af0588 that the results above come from.
 
 | Bench | Runs at one corner | Wall time a run (s) |
 |---|---|---|
-| transient | 1, 360 ns from power-up, tt only | 147 |
-| coverage | 1, 16 points of 15 ns | 178 to 234 |
-| band | 8, one 162 ns transient of 19 points each | 100 to 178 |
+| transient | 1, 360 ns from power-up, tt only | 189 |
+| coverage | 1, 16 points of 15 ns | 195 to 245 |
+| band | 8, one 162 ns transient of 19 points each | 110 to 193 |
 | startup | 1, ten .ac sweeps, and 8 mismatch samples at slow | 2 to 3 |
-| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 397 to 583 |
-| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 166 to 262 |
-| supply | 1 at tt, and 8 mismatch samples | 14 to 17 |
-| powerdown | 1, two 200 ns transients | 51 to 70 |
+| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 426 to 592 |
+| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 165 to 258 |
+| supply | 1 at tt, and 8 mismatch samples | 14 to 18 |
+| powerdown | 1, two 200 ns transients | 45 to 67 |
 | coil | 1, .ac, tt only | under 1 |
-| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 268 to 344 |
+| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 255 to 339 |
 | sequencer | 1, two Icarus runs, no corners | under 1 |
-| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 62 |
+| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 53 |
 
-The whole of .ci/run took 31.9 minutes (09:46 to 10:18 UTC), within the 45 minutes that the revision allows. The tests and the build took about a minute, the spec check of signoff/jamtank.toml 1792 s, its four planted fault cases that CI runs 35 s, and signoff/jamtank_oscillator.toml 27 s. The spec check's runs add up to about 13,300 s. The CI run at commit e9ea81f, with the windows of the previous revision, took 65.7 minutes, of which 2731 s in the spec check (about 20,700 s of runs) and 1110 s in the faults. The CI run at commit 9c2d046, with the new windows and the half-finger core's coverage case still in CI, took 44.5 minutes, of which 1608 s in the spec check (about 12,000 s of runs) and 992 s in the faults, 980 s of them in that one case. Both configurations ended as they should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS.
+The whole of .ci/run took 33.0 minutes (10:21 to 10:54 UTC), within the 45 minutes that the revision allows. The tests and the build took about a minute, the spec check of signoff/jamtank.toml 1864 s, its four planted fault cases that CI runs 33 s, and signoff/jamtank_oscillator.toml 26 s. The spec check's runs add up to about 13,900 s. The CI run at commit e9ea81f, with the windows of the previous revision, took 65.7 minutes, of which 2731 s in the spec check (about 20,700 s of runs) and 1110 s in the faults. The CI run at commit 9c2d046, with the new windows and the half-finger core's coverage case still in CI, took 44.5 minutes, of which 1608 s in the spec check (about 12,000 s of runs) and 992 s in the faults, 980 s of them in that one case. The run at commit 7af0588 took 31.9 minutes, with a diagnostic band run at the lowest priority beside it. Every one of these runs ended as it should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS.
 
 ## Running
 
