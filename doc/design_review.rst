@@ -186,4 +186,4 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - .ci/run took 65.7 minutes on an idle 8-core machine, of the 120 that CI allows. The spec check's runs added up to about 20,700 s, half of it in the band bench, and two planted faults ran the coverage and model benches again at every corner. The drawn macro will put the buffer into every extracted run.
      - high
      - Each window cut to what its bench resolves, with nothing dropped: the band bench settles 3.5 ns and measures 8 periods a step (0.05 MHz), the coverage, phase_noise and supply transients measure 10 periods from 10 ns, the wakeup record ends 550 ns after en, and only measured nodes are saved. The bank's LSB fault is caught by an own row on the band steps, and the half-finger core by an own row on the lowest band's resonance, both from the start-up bench's .ac. The model case of the one and the coverage case of the other run at release only.
-     - the README's run-time table from the clean-clone CI run, and the old and new windows side by side in doc/design_notes.rst
+     - the clean-clone CI run of commit 0923272, 33.0 minutes on an idle 8-core machine (the README's run-time table), and the old and new windows side by side in doc/design_notes.rst
