@@ -171,7 +171,7 @@ The macro's runs simulate build/extracted/jamtank_oscillator_merged.spice, which
 | transient | benches/transient.sp | lo_vpp, freq_ghz, tank_vpp, from power-up at tt |
 | coverage | benches/coverage.sp, scripts/coverage.py | margin_mhz, f_low_ghz, f_high_ghz |
 | band | benches/band.sp, scripts/kvco.py | kvco_min, kvco_max, tank_vpp_min, lo_vpp_min, stress_v, load_tail_margin_mv |
-| startup | benches/startup.sp | margin, band_step_ratio |
+| startup | benches/startup.sp | margin, fres_ghz, band_step_ratio |
 | wakeup | benches/wakeup.sp, scripts/wakeup.py | ready_ns, amplitude_error_pct, tail_current_error_pct |
 | phase_noise | benches/phase_noise.sp, scripts/tail_noise.py, scripts/leeson.py | pn_1mhz and each of its terms |
 | supply | benches/supply.sp | idd_ma |
@@ -182,7 +182,7 @@ The macro's runs simulate build/extracted/jamtank_oscillator_merged.spice, which
 | flow | flow/run with flow/config.mk and flow/constraint.sdc | violations, setup_slack_ns, hold_slack_ns |
 | startup (drawn group) | benches/oscillator_startup.sp | margin, with the group alone and the lumped coil |
 
-Every transient carries a fixed-sequence trrandom noise current across the tank, so the oscillation starts from noise in the transient and wakeup benches. The steady-state benches also give a 0.2 pC kick at 0.2 ns. The band bench walks 0.15 to 1.05 V in 50 mV steps in one transient, with the tune line driven through about 80 Ohm beside the 10 kOhm source, and each step settles for 3.5 ns and measures 8 periods, which resolves a frequency to 0.05 MHz. The coverage, phase_noise and supply benches measure 10 periods from 10 ns of a 15 ns transient, and the wakeup bench records 550 ns from en (doc/design_notes.rst, Measurement windows and CI time). The start-up bench also takes the small-signal resonance of every band at 0.6 V, and its own row holds the smallest step between adjacent band codes to at least half the mean step. The wakeup bench takes its final amplitude and tail current from a second run that starts at the operating point with settle low. The tail current is the sum of the coil's two inductor currents, which is the only DC path of the core.
+Every transient carries a fixed-sequence trrandom noise current across the tank, so the oscillation starts from noise in the transient and wakeup benches. The steady-state benches also give a 0.2 pC kick at 0.2 ns. The band bench walks 0.15 to 1.05 V in 50 mV steps in one transient, with the tune line driven through about 80 Ohm beside the 10 kOhm source, and each step settles for 3.5 ns and measures 8 periods, which resolves a frequency to 0.05 MHz. The coverage, phase_noise and supply benches measure 10 periods from 10 ns of a 15 ns transient, and the wakeup bench records 550 ns from en (doc/design_notes.rst, Measurement windows and CI time). The start-up bench also takes the small-signal resonance of every band at 0.6 V, and two own rows hold the smallest step between adjacent band codes to at least half the mean step and the lowest band's resonance at 1.0 V below 2.36 GHz. The wakeup bench takes its final amplitude and tail current from a second run that starts at the operating point with settle low. The tail current is the sum of the coil's two inductor currents, which is the only DC path of the core.
 
 Nets inside the drawn group carry their extracted names in the decks (xdut.xosc.xvar_gate0p, not xdut.xosc.xvar.gate0p), so the stress and noise probes work on the extracted netlist, which is what the sign-off simulates. The device stress row probes the core pair and the LSB branch, because only the LSB branch is unique enough to keep its net names after extraction. The six other branches are copies of it.
 
