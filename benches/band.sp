@@ -59,7 +59,9 @@ let stop = first_window + count * hold
 set stop = "$&stop"
 
 save v(xdut.tankp) v(xdut.tankn) v(xload.gatep) v(xload.gaten) v(xdut.xosc.tail) v(load_tail)
-+ v(xdut.xosc.xbank_xu0_drain) v(xdut.xosc.xbank_xu0_source) v(b0)
++ v(xdut.xosc.xbank_xu0_drain) v(xdut.xosc.xbank_xu0_source) v(b0) v(vtune) v(vdd)
++ v(xdut.xosc.xvar_gate0p) v(xdut.xosc.xvar_gate0n) v(xdut.xosc.xvar_gate1p) v(xdut.xosc.xvar_gate1n)
++ v(xdut.xosc.xvar_gate2p) v(xdut.xosc.xvar_gate2n) v(xdut.xbuf.gatep) v(xdut.xbuf.gaten) v(lop) v(lon)
 * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
 * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
 tran 2p $stop 0 8p
@@ -82,7 +84,8 @@ while k < count
   let k = k + 1
 end
 
-* Terminal pairs of the core pair and of the lsb switch, over every window. Nets inside the drawn
+* Terminal pairs of the core pair, the lsb switch, the varactors and the buffer's followers, over every
+* window, grouped so that each group's worst is printed too. Nets inside the drawn
 * group carry their extracted names, and only the lsb branch is unique enough to keep its names. The
 * other six branches are copies of it, on or off as the band code sets, so the lsb sees the off state
 * at band 000, where the swing is largest.
@@ -93,17 +96,48 @@ let lsb_dg = abs(v(xdut.xosc.xbank_xu0_drain) - v(b0))
 let lsb_sg = abs(v(xdut.xosc.xbank_xu0_source) - v(b0))
 let lsb_ds = abs(v(xdut.xosc.xbank_xu0_drain) - v(xdut.xosc.xbank_xu0_source))
 let lsb_db = abs(v(xdut.xosc.xbank_xu0_drain))
-let stress_v = 0
-foreach pair core_gd core_sd lsb_dg lsb_sg lsb_ds lsb_db
-  meas tran worst max $pair from=$&after to=$stop
-  let stress_v = max(stress_v, worst)
+* Each varactor gate against its channel and well, which sit on vtune, and each follower gate against
+* its drain on vdd, its source and its bulk on vss.
+foreach side p n
+  let var0_$side = abs(v(xdut.xosc.xvar_gate0$side) - v(vtune))
+  let var1_$side = abs(v(xdut.xosc.xvar_gate1$side) - v(vtune))
+  let var2_$side = abs(v(xdut.xosc.xvar_gate2$side) - v(vtune))
+  let follower_gb_$side = abs(v(xdut.xbuf.gate$side))
+  let follower_gd_$side = abs(v(vdd) - v(xdut.xbuf.gate$side))
+  let follower_gs_$side = abs(v(xdut.xbuf.gate$side) - v(lo$side))
 end
+let stress_core_v = 0
+foreach pair core_gd core_sd
+  meas tran worst max $pair from=$&after to=$stop
+  let stress_core_v = max(stress_core_v, worst)
+end
+let stress_lsb_v = 0
+foreach pair lsb_dg lsb_sg lsb_ds lsb_db
+  meas tran worst max $pair from=$&after to=$stop
+  let stress_lsb_v = max(stress_lsb_v, worst)
+end
+let stress_var_v = 0
+foreach pair var0_p var0_n var1_p var1_n var2_p var2_n
+  meas tran worst max $pair from=$&after to=$stop
+  let stress_var_v = max(stress_var_v, worst)
+end
+let stress_follower_v = 0
+foreach pair follower_gb_p follower_gb_n follower_gd_p follower_gd_n
++ follower_gs_p follower_gs_n
+  meas tran worst max $pair from=$&after to=$stop
+  let stress_follower_v = max(stress_follower_v, worst)
+end
+let stress_v = max(max(stress_core_v, stress_lsb_v), max(stress_var_v, stress_follower_v))
 
 * prescaler copy tail against its saturation voltage
 meas tran load_low min v(load_tail) from=$&after to=$stop
 let load_tail_margin_mv = (load_low - $vdsat) * 1000
 
 echo "stress_v = $&stress_v"
+echo "stress_core_v = $&stress_core_v"
+echo "stress_lsb_v = $&stress_lsb_v"
+echo "stress_var_v = $&stress_var_v"
+echo "stress_follower_v = $&stress_follower_v"
 echo "load_tail_margin_mv = $&load_tail_margin_mv"
 
 setplot $table

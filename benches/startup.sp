@@ -12,6 +12,9 @@ vb1 b1_in 0 {vdd}
 vb2 b2_in 0 {vdd}
 vtune_src tune_in 0 1.0
 
+* mirror ratio of the schematic: four tail quarters over the reference diode
+.csparam tail_ratio = 12
+
 * differential test current into tankp
 itest xdut.tankn xdut.tankp dc 0 ac 1
 
@@ -19,7 +22,25 @@ itest xdut.tankn xdut.tankp dc 0 ac 1
 op
 let supply = v(vdd)
 set high = "$&supply"
+let idd = -i(vsupply)
+set idd_on = "$&idd"
+let iref = i(v.xsink.vsunk)
+set iref = "$&iref"
+let tail_vsd_mv = (v(xdut.xosc.xtail_tailsource) - v(xdut.xosc.tail)) * 1000
+echo "tail_vsd_mv = $&tail_vsd_mv"
 destroy $curplot
+
+* tail current: the supply current that core_en adds, against the mirror ratio times the sunk reference.
+* The balanced point has the highest tail node, so the least room for the tail, of the whole cycle.
+alter vcore dc = 0
+op
+let tail_current = $idd_on + i(vsupply)
+let tail_ma = tail_current * 1000
+let tail_current_error_pct = 100 * (tail_current / (tail_ratio * $iref) - 1)
+echo "tail_ma = $&tail_ma"
+echo "tail_current_error_pct = $&tail_current_error_pct"
+destroy $curplot
+alter vcore dc = $high
 
 * small-signal resonance of every band at vtune 0.6 V, for the bank's steps
 setplot new

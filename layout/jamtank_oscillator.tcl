@@ -65,7 +65,7 @@ proc size {path key {default ""}} {
 # finger width, length and fingers of a MOS
 proc mos_size {path} {
   set nf [expr {int([size $path ng 1])}]
-  return [list [expr {[size $path w] / $nf}] [size $path l] $nf]
+  return [list [expr {double([size $path w]) / $nf}] [size $path l] $nf]
 }
 
 # MOS with its guard ring, box corner (bx, by): stripe i at bx + 0.51 + i * pitch, diffusion from by + 0.59.
