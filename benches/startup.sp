@@ -13,7 +13,7 @@ vb2 b2_in 0 {vdd}
 vtune_src tune_in 0 1.0
 
 * mirror ratio of the schematic: four tail quarters over the reference diode
-.csparam tail_ratio = 12
+.csparam tail_ratio = 15.2
 
 * differential test current into tankp
 itest xdut.tankn xdut.tankp dc 0 ac 1
@@ -28,6 +28,14 @@ let iref = i(v.xsink.vsunk)
 set iref = "$&iref"
 let tail_vsd_mv = (v(xdut.xosc.xtail_tailsource) - v(xdut.xosc.tail)) * 1000
 echo "tail_vsd_mv = $&tail_vsd_mv"
+
+* varactor taps and the buffer's two sinks, which share the reference with the tail
+let tap_hi_v = v(xdut.xosc.xvar_tap_hi)
+let tap_mid_v = v(xdut.xosc.xvar_tap_mid)
+let buffer_ma = (@n.xdut.xbuf.xsp.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xsn.nsg13_lv_nmos[ids]) * 1000
+echo "tap_hi_v = $&tap_hi_v"
+echo "tap_mid_v = $&tap_mid_v"
+echo "buffer_ma = $&buffer_ma"
 destroy $curplot
 
 * tail current: the supply current that core_en adds, against the mirror ratio times the sunk reference.

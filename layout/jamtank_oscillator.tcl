@@ -354,7 +354,7 @@ foreach {u bit} $UNITS {
     foreach r $names {
       set rx [expr {$side > 0 ? $u1 : -($u1 + $rlen)}]
       box [g $rx]um [g $ry]um [g $rx]um [g $ry]um
-      magic::gencell sg13g2::rppd bank_x${u}_$r w $brw l $brl bar 0 vias 0 guard 0
+      magic::gencell sg13g2::rhigh bank_x${u}_$r w $brw l $brl bar 0 vias 0 guard 0
       select cell bank_x${u}_$r
       rotate 90
       set u1 [expr {$u1 + $rlen + 0.8}]
@@ -396,9 +396,9 @@ foreach side {-1 1} net {tankp tankn} {
 
 # tail row: the four quarters and the tail switch in one row beside the pair, drains (tail) in the lower
 # band and sources (tailsource) in the upper band, each band Metal3 and Metal4 along the whole row.
-# Sized for 3.6 mA, the tail at fast: the process specification's 2 mA/um on Metal2-5 and 0.4 mA a Via1-4,
-# halved for 125 C and halved again as margin, want 7.2 um of strap and 36 cuts; each band is 4.6 um on
-# two layers. The switch's vdd band is 2.1 um on three layers, about 0.57 mA/um at its end.
+# Sized for 4.3 mA, the tail at fast: the process specification's 2 mA/um on Metal2-5 and 0.4 mA a Via1-4,
+# halved for 125 C and halved again as margin, want 8.6 um of strap and 43 cuts; each band is 4.6 um on
+# two layers. The switch's vdd band is 2.1 um on three layers, about 0.68 mA/um at its end.
 lassign [mos_size tail.xtail_a] tw tl tnf
 set tp [pitch $tl]
 lassign [mos_size tail.xtailsw] sw sl snf

@@ -9,12 +9,13 @@ xcn tankn source cap_cmim w=7.56u l=7.56u
 * above 40 at the lowest band
 xsw drain gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=8 rfmode=1
 
-* 20k keeps the off-state loss small beside the 108 fF branch
+* rhigh, about 100k from each plate to its bias, where rppd gave 20k: off-state loss at band 000 about
+* a fifth, without the room that a longer rppd would take
 * each drawn as two straight halves in series
-xrd_a drain rdm vss rppd w=0.5u l=19u
-xrd_b rdm bias vss rppd w=0.5u l=19u
-xrs_a source rsm vss rppd w=0.5u l=19u
-xrs_b rsm bias vss rppd w=0.5u l=19u
+xrd_a drain rdm vss rhigh w=0.5u l=19u
+xrd_b rdm bias vss rhigh w=0.5u l=19u
+xrs_a source rsm vss rhigh w=0.5u l=19u
+xrs_b rsm bias vss rhigh w=0.5u l=19u
 .ends jamtank_bank_unit
 
 * per-bit bias: vss when on, divider (about vdd/2) when off

@@ -6,9 +6,10 @@
 xrgb ibuf sinkgate vss rppd w=1u l=30.8u
 xsinkref sinkgate sinkgate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
-* coupling
-xccp tankp gatep cap_cmim w=11.5u l=11.5u
-xccn tankn gaten cap_cmim w=11.5u l=11.5u
+* coupling, small beside the tank: it keeps the follower gates below 1.5 V from vss at the
+* largest swing and loads the tank less
+xccp tankp gatep cap_cmim w=7.5u l=7.5u
+xccn tankn gaten cap_cmim w=7.5u l=7.5u
 xrbp ibuf gatep vss rppd w=0.5u l=38u
 xrbn ibuf gaten vss rppd w=0.5u l=38u
 

@@ -43,20 +43,21 @@ xcfilt14 gate vdd cap_cmim w=29u l=29u
 xcfilt15 gate vdd cap_cmim w=29u l=29u
 xgateup gate bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* core tail, 12 reference units for 3.3 mA, 1 um long so that its flicker noise at 1 MHz stays
-* below its thermal noise. It is switched in its source, where the switch sees the full supply.
-xtailsw tailsource core_n vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48
+* core tail, 15.2 reference units for 4.2 mA, 1 um long so that its flicker noise at 1 MHz stays
+* below its thermal noise. It is switched in its source, where the switch sees the full supply, and
+* the switch keeps the reference's 5 um of width per unit.
+xtailsw tailsource core_n vdd vdd sg13_lv_pmos w=305u l=0.13u ng=61
 * drawn as four equal quarters
-xtail_a tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
-xtail_b tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
-xtail_c tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
-xtail_d tail gate tailsource vdd sg13_lv_pmos w=300u l=1u ng=30
+xtail_a tail gate tailsource vdd sg13_lv_pmos w=380u l=1u ng=38
+xtail_b tail gate tailsource vdd sg13_lv_pmos w=380u l=1u ng=38
+xtail_c tail gate tailsource vdd sg13_lv_pmos w=380u l=1u ng=38
+xtail_d tail gate tailsource vdd sg13_lv_pmos w=380u l=1u ng=38
 
 * charge return at core_en. The tail's channel forms when its source switch closes, and the charge
 * it draws would leave the gate line about 30 mV off when settle falls. core_n falls at the same
 * moment and returns the charge through these caps, so the diode has only a few mV left to absorb.
-xcomp0 gate core_n cap_cmim w=24u l=24u
-xcomp1 gate core_n cap_cmim w=24u l=24u
+xcomp0 gate core_n cap_cmim w=27.0u l=27.0u
+xcomp1 gate core_n cap_cmim w=27.0u l=27.0u
 
 * tail capacitor, 2 pF. It halves the frequency's sensitivity to tail current, through which the
 * pair's own flicker noise reaches the phase.

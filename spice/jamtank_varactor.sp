@@ -49,28 +49,29 @@ xcf_mid3 tap_mid vss cap_cmim w=28u l=28u
 xcf_mid4 tap_mid vss cap_cmim w=28u l=28u
 
 * segment on vss, transition near vtune = |vth|. It carries the low end of the span at slow, where
-* |vth| is highest, so it is the largest and its 453 fF series cap passes the most swing to its gate. The three segments
-* have 34 fingers, where 49 gave a KVCO of 175 MHz/V at fast_cold band 000 (doc/design_notes.rst).
-xcs0p tankp gate0p cap_cmim w=17.35u l=17.35u
-xcs0n tankn gate0n cap_cmim w=17.35u l=17.35u
-xv0p vtune gate0p vtune vtune sg13_lv_pmos w=30u l=0.5u ng=15 rfmode=1
-xv0n vtune gate0n vtune vtune sg13_lv_pmos w=30u l=0.5u ng=15 rfmode=1
+* |vth| is highest, so it is the largest and its 520 fF series cap passes the most swing to its gate.
+* Fingers of about 5 um, where 2 um fingers lost more in the rf-mode substrate network; the three
+* segments have 18, where 49 of 2 um gave a KVCO of 175 MHz/V at fast_cold band 000 (doc/design_notes.rst).
+xcs0p tankp gate0p cap_cmim w=18.6u l=18.6u
+xcs0n tankn gate0n cap_cmim w=18.6u l=18.6u
+xv0p vtune gate0p vtune vtune sg13_lv_pmos w=41.6u l=0.5u ng=8 rfmode=1
+xv0n vtune gate0n vtune vtune sg13_lv_pmos w=41.6u l=0.5u ng=8 rfmode=1
 xrg0p vss gate0p vss rppd w=1u l=11.5u
 xrg0n vss gate0n vss rppd w=1u l=11.5u
 
 * segment on the middle tap, small because its transition overlaps both others
-xcs1p tankp gate1p cap_cmim w=6.9u l=6.9u
-xcs1n tankn gate1n cap_cmim w=6.9u l=6.9u
-xv1p vtune gate1p vtune vtune sg13_lv_pmos w=12u l=0.5u ng=6 rfmode=1
-xv1n vtune gate1n vtune vtune sg13_lv_pmos w=12u l=0.5u ng=6 rfmode=1
+xcs1p tankp gate1p cap_cmim w=7.4u l=7.4u
+xcs1n tankn gate1n cap_cmim w=7.4u l=7.4u
+xv1p vtune gate1p vtune vtune sg13_lv_pmos w=16.5u l=0.5u ng=3 rfmode=1
+xv1n vtune gate1n vtune vtune sg13_lv_pmos w=16.5u l=0.5u ng=3 rfmode=1
 xrg1p tap_mid gate1p vss rppd w=1u l=11.5u
 xrg1n tap_mid gate1n vss rppd w=1u l=11.5u
 
 * segment on the top tap, which holds the slope at 1.0 V at fast
-xcs2p tankp gate2p cap_cmim w=10.45u l=10.45u
-xcs2n tankn gate2n cap_cmim w=10.45u l=10.45u
-xv2p vtune gate2p vtune vtune sg13_lv_pmos w=26u l=0.5u ng=13 rfmode=1
-xv2n vtune gate2n vtune vtune sg13_lv_pmos w=26u l=0.5u ng=13 rfmode=1
+xcs2p tankp gate2p cap_cmim w=11.2u l=11.2u
+xcs2n tankn gate2n cap_cmim w=11.2u l=11.2u
+xv2p vtune gate2p vtune vtune sg13_lv_pmos w=35.7u l=0.5u ng=7 rfmode=1
+xv2n vtune gate2n vtune vtune sg13_lv_pmos w=35.7u l=0.5u ng=7 rfmode=1
 
 * gate bias, 3 kOhm, because its noise sees the whole kvco
 xrg2p tap_hi gate2p vss rppd w=1u l=11.5u
