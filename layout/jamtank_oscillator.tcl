@@ -268,11 +268,13 @@ foreach s {0 2 1} {
     # source, drain and well on vtune
     set vy1 [expr {$vd0 + 0.3}]; set vy2 [expr {$vd0 + $vw - 0.3}]
     rect metal3 [expr {$s0 - 0.1}] $vy1 [expr {$sn + 0.9}] $vy2
+    # the cuts stay on the generator's Metal2, which covers 70% of each finger
+    set yc [expr {$vd0 + $vw / 2.0}]
+    set cut [expr {0.35 * $vw - 0.06}]
     for {set i 0} {$i <= $vnf} {incr i} {
       set xs [expr {$s0 + $i * $vp}]
-      rect via2 [expr {$xs-0.1}] [expr {$vy1+0.06}] [expr {$xs+0.1}] [expr {$vy2-0.06}]
+      rect via2 [expr {$xs-0.1}] [expr {$yc - $cut}] [expr {$xs+0.1}] [expr {$yc + $cut}]
     }
-    set yc [expr {$vd0 + $vw / 2.0}]
     rect metal1 [expr {$sn + 0.40}] [expr {$yc-0.3}] [expr {$sn + 0.90}] [expr {$yc+0.3}]
     rect metal2 [expr {$sn + 0.45}] [expr {$yc-0.3}] [expr {$sn + 0.85}] [expr {$yc+0.3}]
     sq via1 [expr {$sn + 0.65}] $yc 0.1
