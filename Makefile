@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jamtank_sequencer_cosim.vvp
 
 .PHONY: all rtl transient layout layout-png extract test unit signoff clean crossings band-fine model-params band-map \
-  rc-check
+  rc-check pn-budget
 
 all: rtl layout transient
 
@@ -120,3 +120,22 @@ rc-check: extract
 	signoff sim records/oscillator_rc.toml startup --corner $$corners --samples 0 \
 	  --out build/rc_check/resistance > build/rc_check/resistance.log && \
 	$(PYTHON) scripts/rc_check.py build/rc_check doc/rc_check_table.rst $(RC_CORNERS) --estimate-ohm $$r
+
+# the tank's loss by block and its noise by source at each corner's worst phase-noise point; not in CI.
+# sim exits 1 where the phase_noise row misses its limit, so only a higher code stops it here, and the
+# worst-point step fails on any run that left fewer than three points in its post.log
+PN_CORNERS := tt slow slow_cold fast fast_cold
+
+pn-budget: extract
+	rm -rf build/pn_budget
+	mkdir -p build/pn_budget
+	corners=$$(echo $(PN_CORNERS) | tr ' ' ,); \
+	signoff sim signoff/jamtank.toml phase_noise --corner $$corners --at band=0,7 --samples 0 -j 3 \
+	  --out build/pn_budget/phase_noise > build/pn_budget/phase_noise.log || test $$? -eq 1
+	for corner in $(PN_CORNERS); do \
+	  set -- $$($(PYTHON) scripts/pn_budget.py worst build/pn_budget/phase_noise $$corner) && test $$# -eq 2 && \
+	  signoff sim records/pn_budget.toml pn_budget --corner $$corner --at band=$$1 --at vt=$$2 --samples 0 -j 1 \
+	    --out build/pn_budget/$$corner > build/pn_budget/$$corner.log || exit 1; \
+	done
+	$(PYTHON) scripts/pn_budget.py report build/pn_budget doc/phase_noise_budget.rst $(PN_CORNERS) \
+	  --log build/pn_budget/assignment.log
