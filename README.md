@@ -1,6 +1,6 @@
 # jamtank
 
-jamtank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for the Bluetooth Low Energy radio of a wearable health-patch chip. A PMOS-only cross-coupled pair drives a tank whose coil centre tap sits at vss. The tank is tuned by band splitting: a 3-bit binary-weighted bank of cap_cmim capacitors switched by sg13_lv NMOS sets coarse steps of about 40 MHz, and a small sg13_lv PMOS varactor, coupled through series cap_cmim capacitors and biased through rppd from staggered taps, tunes within each band. The target is a KVCO of 25 to 125 MHz/V over 2.36 to 2.50 GHz at every corner, so that the synthesizer loop gain stays steady. A PMOS tail mirror with a ratio of 12, fed from a 275 uA bench reference, sets 3.3 mA in the core and has power-down. Its gate line and the varactor taps are low-passed by RC filters that are bypassed while the bias settles. A wake-up sequencer in SystemVerilog enables the bias with the filters bypassed, then the core, then makes the filters quiet, then asserts ready.
+jamtank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for the Bluetooth Low Energy radio of a wearable health-patch chip. A PMOS-only cross-coupled pair drives a tank whose coil centre tap sits at vss. The tank is tuned by band splitting: a 3-bit binary-weighted bank of cap_cmim capacitors switched by sg13_lv NMOS sets coarse steps of about 40 MHz, and a small sg13_lv PMOS varactor, coupled through series cap_cmim capacitors and biased through rppd from staggered taps, tunes within each band. The target is a KVCO of 25 to 125 MHz/V over 2.36 to 2.50 GHz at every corner, so that the synthesizer loop gain stays steady. A PMOS tail mirror with a ratio of 15.2, fed from a 275 uA bench reference, sets about 4.0 mA in the core at tt and has power-down. Its gate line and the varactor taps are low-passed by RC filters that are bypassed while the bias settles. A wake-up sequencer in SystemVerilog enables the bias with the filters bypassed, then the core, then makes the filters quiet, then asserts ready.
 
 ```
             vdd
@@ -26,10 +26,10 @@ The oscillator group (core, tail, bank, varactor and fixed capacitor) is drawn i
 |---|---|---|
 | jamtank | spice/jamtank.sp | Top level: oscillator group, coil, buffer, wire loads of the coil and buffer feeds, and each tank line's series L and R from scripts/tank_wiring.py |
 | jamtank_oscillator | spice/jamtank_oscillator.sp | Core, tail, bank, varactor and two fixed cap_cmim halves; the drawn group |
-| jamtank_core | spice/jamtank_core.sp | Cross-coupled sg13_lv PMOS pair, 2 x 192/0.2 um in common-centroid halves with dummies, wells at the tail node |
-| jamtank_tail | spice/jamtank_tail.sp | PMOS mirror from iref, ratio 12, 1200/1 um tail switched in its source, 0.3 MOhm and 20 pF gate-line filter with its settle bypass, 2 pF tail capacitor, bias legs for buffer and varactor taps |
-| jamtank_bank | spice/jamtank_bank.sp | Seven LSB branches in three bits (1, 2, 4), off terminals held at about vdd/2 |
-| jamtank_varactor | spice/jamtank_varactor.sp | Three PMOS varactor segments on taps at 0 V and about 0.33 and 0.66 V, each tap filtered by 1.5 MOhm and 6 pF with its settle bypass |
+| jamtank_core | spice/jamtank_core.sp | Cross-coupled sg13_lv PMOS pair, 2 x 144/0.2 um in common-centroid halves of 12 fingers with dummies, wells at the tail node |
+| jamtank_tail | spice/jamtank_tail.sp | PMOS mirror from iref, ratio 15.2, 1520/1 um tail switched in its source, 0.3 MOhm and 20 pF gate-line filter with its settle bypass, 2 pF tail capacitor, bias legs for buffer and varactor taps |
+| jamtank_bank | spice/jamtank_bank.sp | Seven LSB branches in three bits (1, 2, 4), off terminals held at about vdd/2 through about 100 kOhm of rhigh |
+| jamtank_varactor | spice/jamtank_varactor.sp | Three PMOS varactor segments of about 5 um fingers on taps at 0 V and about 0.33 and 0.66 V, each tap filtered by 1.5 MOhm and 6 pF with its settle bypass |
 | jamtank_buffer | spice/jamtank_buffer.sp | AC-coupled NMOS source followers, 0.6 mA each |
 | jamtank_coil | spice/jamtank_coil.sp | Lumped coil, 2 nH a side, Q of 10 at 2.4 GHz |
 | jamtank_sequencer | rtl/jamtank_sequencer.sv | Wake-up sequencer |
