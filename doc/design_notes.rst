@@ -374,3 +374,92 @@ The bench time that remains is mostly time steps. The trapezoidal rule with relt
 The bank's LSB at four times its area was caught by the model's band overlap, which ran the whole model bench again at every corner. The start-up bench now also takes the small-signal resonance of every band at 0.6 V with the core running, and its own row holds the smallest step between adjacent codes to at least half the mean step. The design gives 0.86 to 0.88 at the five corners, and the planted fault gives -2.07 at fast_cold and -2.00 at slow, because code 001 then lands below code 010. The model case stays in the configuration for release runs.
 
 The core pair with half its fingers was caught by the coverage row and, by 0.003 to 0.018 in every sample, by the start-up row with mismatch. The sign-off runs a fault case's corners on one core, and in the CI run of commit 9c2d046 the coverage case took 16.3 minutes of the faults' 16.5 and the whole run 44.5 minutes. A second own row of the start-up bench holds the small-signal resonance of the lowest band, 111 at 1.0 V with the core running, below the lowest channel at 2.36 GHz. The design gives 2.207 to 2.313 GHz at the five corners (CI run of commit 9c2d046), and the half-finger patch gives 2.381 to 2.516 GHz, above the limit at every corner (startup bench on a patched copy, extracted). That case now runs in CI, with the start-up case, and the coverage case runs at release only.
+
+Phase noise from a budget
+-------------------------
+
+make pn-budget (doc/phase_noise_budget.rst) split the phase-noise point of fast band 000 at 0.2 V on the drawing of commit aa0418a before any change. With the tail off, the tank lost 2.185 mS at the carrier (2.6131 GHz): the coil 1.344 mS, the varactor segments 0.519 mS, the core pair 0.194 mS, the bank 0.092 mS, the tank wiring 0.025 mS and the buffer with the prescaler load 0.010 mS. The noise across the tank at the balanced point, 17.75 pA/rtHz, was the pair's channel 49.5%, its gate resistance 15.3%, its induced gate noise 11.6%, its substrate resistors 9.7%, the coil 8.4% and the varactors 4.5%. So the varactors held the largest loss after the coil, the pair the largest noise, and the tail current set the swing that both are divided by.
+
+Each attempt below is one change on the extracted group, taken from `signoff sim` runs of the phase_noise bench at fast band 000 (the worst point of every corner before and after), the band bench at fast_cold band 000 (KVCO and stress, where the swing is largest) and the coverage bench at slow. The pn_1mhz column is the worst of the three tune points, and the tank and pair-flicker terms are those at 0.2 V. The tail is raised by its mirror ratio at the 275 uA reference, with the source switch (5 um per reference unit) and the charge-return capacitors scaled with it, so the varactor taps stayed at 0.715 and 0.358 V at slow and 0.605 and 0.303 V at fast, and the buffer at 1.05 mA at slow and 1.50 mA at fast, in every attempt (start-up bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - pn_1mhz (dBc/Hz)
+     - Tank, pair flicker (dBc/Hz)
+     - Tank (Vpp)
+     - Stress (V)
+     - KVCO (MHz/V)
+     - Coverage at slow (MHz)
+     - Start-up at slow
+   * - none (commit aa0418a)
+     - -111.29
+     - -114.47, -116.18
+     - 1.77
+     - 1.01
+     - 57.4 to 112.9
+     - 8.79
+     - 2.33
+   * - A: mirror ratio 16.8, varactor fingers halved at the same widths
+     - -113.45
+     - -116.11, -118.46
+     - 2.37
+     - 1.489
+     - 43.0 to 86.5
+     - not run
+     - 2.84
+   * - B: ratio 15.6, halved fingers, buffer coupling 8.5 um
+     - -113.08
+     - not kept
+     - not kept
+     - 1.462
+     - 45.7 to 88.7
+     - not run
+     - not run
+   * - C: ratio 16, varactor widths 1.2 times A's, buffer coupling 7.5 um
+     - -113.19
+     - not kept
+     - 2.27
+     - 1.446
+     - 47.5 to 94.4
+     - 6.36
+     - 2.74
+   * - D: C with the varactor 1.15 times larger (series caps too), fixed capacitors 10.0 um
+     - -112.55
+     - -115.62, -117.44
+     - 2.26
+     - 1.439
+     - 57.1 to 112.2
+     - 10.18
+     - 2.74
+   * - E: D with ratio 16.8 and rhigh bank bias
+     - -113.09
+     - -116.07, -118.08
+     - 2.41
+     - 1.467
+     - 54.5 to 107.9
+     - 9.66
+     - 2.82
+   * - F: E with the pair at 12 fingers a half, fixed capacitors 11.2 um
+     - -114.55
+     - -117.23, -120.78
+     - 2.60
+     - 1.497
+     - 52.4 to 110.5
+     - 9.03
+     - 2.55
+   * - G: F with ratio 15.2, the design that stands
+     - -114.15
+     - -116.77, -120.29
+     - 2.39
+     - 1.461
+     - 55.9 to 110.8
+     - 9.76
+     - 2.42
+
+The stress column of the first row is the old figure, of the core pair and the LSB switch alone. From A on it also holds the varactor gates against vtune and the buffer followers' gates, and its largest pair is the gate of varactor segment 0 against vtune at 1.05 V. That gate sits at vss and follows the swing through its series capacitor, so the swing that phase noise asks for is bounded here and not by the core, whose own figure was 1.30 V in G.
+
+Halving the varactor's finger count at the same width (A) cut its rf-mode substrate loss, but with the larger swing each segment's transition is smeared over about 0.5 V, so KVCO and the tuning of each band fell, and the coverage margin at slow with it (C). The varactor was made larger again with its wide fingers (C, D), which brought the coverage margin back and lowered the coupling of segment 0, but raised KVCO at 0.6 V and with it the tune source's term (-119.5 dBc/Hz in D). The bank's bias resistors of rppd (about 20 kOhm a side) became rhigh of the same size (about 100 kOhm), and the Rp of the point rose from 462 to 476 ohm (E). The largest step was the pair: 12 fingers a half where 16 stood gave less capacitance and less rf-mode loss in the pair, so the fixed capacitors took its place in the tank, and the noise factor fell from 9.5 to 8.8 at a larger swing (F). That swing took the stress figure to 1.497 V, so the tail came back to 15.2 reference units (G, 4.25 mA at fast). A pair of 10 fingers a half at ratio 14 gave a start-up margin of only 2.15 at slow and was not kept.
+
+In G the worst point is band 000 at 0.6 V at fast, -114.15 dBc/Hz, where the tune source's term is -119.2 at a local KVCO of 116 MHz/V. At 0.2 V the tank term is -116.8 with a noise factor of 8.2, a loaded Q of 6.9, 502 ohm and 2.39 Vpp, and the pair's flicker term -120.3. The tail's current at the balanced point is 2.9% below 15.2 times the reference at slow_cold, with 333 mV across it (start-up bench, tail_saturation row).

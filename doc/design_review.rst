@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of CI's run time gave R35. All are entered with what was done with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +182,33 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - high
      - The estimate weights each segment by the square of the capacitance beyond it, and each via stack by its own branch. make rc-check runs the start-up row three ways. The netlist check runs in make's extract recipe. The buffer and flow parts are taken by the next revision, which draws the whole macro.
      - tests/test_tank_wiring.py, make rc-check, the extract recipe; the buffer and flow parts are not covered in this revision
+   * - R32
+     - The phase-noise row missed by 0.74 dB at fast band 000 (-111.26 dBc/Hz), and its three recorded attempts all changed the pair's geometry alone, with 3.9 mA of supply room and the tail's current untried.
+     - high
+     - The tail raised by its mirror ratio to 15.2 reference units at the same 275 uA (4.25 mA at fast), the pair narrowed to 12 fingers a half, the varactor on wider fingers and re-centred, the bank's bias resistors of rhigh, the buffer's coupling made smaller. Seven attempts from the budget are in doc/design_notes.rst.
+     - the phase_noise row at every corner and both bands in the clean-clone CI run of CIRUN, and make pn-budget (doc/phase_noise_budget.rst)
+   * - R33
+     - A third of the tank's loss at band 000 was not the coil, and no record split it by block.
+     - high
+     - make pn-budget splits the loss at each corner's worst point by block, from the power that each element dissipates in one .ac, and the noise by source. Its shares must add up to the whole within 5%. The varactor's fingers went from about 2 to about 5 um, and the bank's bias resistors from 20 to about 100 kOhm.
+     - make pn-budget, tests/test_pn_budget.py, and the start-up and phase_noise rows
+   * - R34
+     - The noise factor is taken at the balanced point for the whole cycle.
+     - medium
+     - None to the estimate. doc/phase_noise.rst says how the noise factor is taken and gives the review's frozen-point check, weighted by the impulse sensitivity, which agreed with the balanced point because the swing reached the tail node. The check was not repeated on the new pair.
+     - reading of doc/phase_noise.rst; make pn-budget gives the noise by source at the balanced point
    * - R35
      - .ci/run took 65.7 minutes on an idle 8-core machine, of the 120 that CI allows. The spec check's runs added up to about 20,700 s, half of it in the band bench, and two planted faults ran the coverage and model benches again at every corner. The drawn macro will put the buffer into every extracted run.
      - high
      - Each window cut to what its bench resolves, with nothing dropped: the band bench settles 3.5 ns and measures 8 periods a step (0.05 MHz), the coverage, phase_noise and supply transients measure 10 periods from 10 ns, the wakeup record ends 550 ns after en, and only measured nodes are saved. The bank's LSB fault is caught by an own row on the band steps, and the half-finger core by an own row on the lowest band's resonance, both from the start-up bench's .ac. The model case of the one and the coverage case of the other run at release only.
      - the clean-clone CI run of commit 0923272, 33.0 minutes on an idle 8-core machine (the README's run-time table), and the old and new windows side by side in doc/design_notes.rst
+   * - R36
+     - make rc-check compares two small differences: the wiring estimate's and the resistance extraction's added loss are 1 to 3% of the tank's loss, so their ratio says little while the start-up margins agree within 1%.
+     - low
+     - None to the circuit. The rc-check row of signoff/pending gives both added losses beside the tank's whole loss.
+     - make rc-check (doc/rc_check_table.rst)
+   * - R37
+     - Parts of the revision that would make their own figures wrong: a reference raised with the tail would move the varactor taps and the buffer, a cheaper fault catch could let the half-finger core escape, the stress figure missed the varactor gates and the follower gates, the gate-bias resistors offered as a loss lever cost more in noise, the tail had about 50 mV of room at slow_cold, and a loss split by removing blocks does not add up.
+     - high
+     - The tail is raised by its ratio at the same reference, and every attempt lists the tap voltages and the buffer's current. The half-finger core's coverage case stays at release, beside the resonance and start-up cases. The stress figure probes the varactor gates against vtune and the follower gates against vdd, vss and their sources. The gate-bias resistors are unchanged. An own row holds the tail's current at the balanced point within 5% of 15.2 times the reference. The budget sums the power of each element.
+     - the device_stress and tail_saturation rows, the start-up bench's tap and buffer figures, the planted cases, and make pn-budget
