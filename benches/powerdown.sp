@@ -1,7 +1,9 @@
 jamtank powerdown: supply current with bias_en and core_en low, band codes 000 and 111
 
 .include benches/jamtank_harness.sp
-.option klu
+* Gear integration, because with trap the passive tank, its rf-mode devices off, stopped at a breakpoint of
+* the tank's noise source with a time step of 1e-22 s at slow_cold and 1.32 V
+.option klu method=gear
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 0
