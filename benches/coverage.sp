@@ -43,8 +43,9 @@ foreach code 0 1 2 3 4 5 6 7
     save v(xdut.tankp) v(xdut.tankn)
     * the print step is a quarter of the largest step, because ngspice takes a hundredth of it as its first
     * step, and from a first step of 0.08 ps the rf-mode bank switches can fail to converge
-    * 10 periods from 10 ns, while the tune line still settles through its 10 kOhm by about 0.1 MHz
-    tran 2p 15n 0 8p
+    * 10 periods from 10 ns, while the tune line still settles through its 10 kOhm by about 0.1 MHz. The
+    * record runs to 16 ns, so that 11 rises fit down to about 2.0 GHz, below the lowest band at the crossings.
+    tran 2p 16n 0 8p
     let tank = v(xdut.tankp) - v(xdut.tankn)
     meas tran tstart when tank=0 rise=1 from=10n
     meas tran tstop when tank=0 rise=11 from=10n

@@ -6,10 +6,10 @@
 xrgb ibuf sinkgate vss rppd w=1u l=30.8u
 xsinkref sinkgate sinkgate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
-* coupling, small beside the tank: it keeps the follower gates below 1.5 V from vss at the
-* largest swing and loads the tank less
-xccp tankp gatep cap_cmim w=7.5u l=7.5u
-xccn tankn gaten cap_cmim w=7.5u l=7.5u
+* coupling, about 20 fF against the follower's bootstrapped gate: it passes about 0.6 of the swing and
+* keeps the gate within 1.5 V of vss at the largest swing, where the bias is 1.1 V at slow_cold and 1.32 V
+xccp tankp gatep cap_cmim w=3.5u l=3.5u
+xccn tankn gaten cap_cmim w=3.5u l=3.5u
 xrbp ibuf gatep vss rppd w=0.5u l=38u
 xrbn ibuf gaten vss rppd w=0.5u l=38u
 
