@@ -449,7 +449,7 @@ Each attempt below is one change on the extracted group, taken from `signoff sim
      - 52.4 to 110.5
      - 9.03
      - 2.55
-   * - G: F with ratio 15.2, the design that stands
+   * - G: F with ratio 15.2, kept
      - -114.15
      - -116.77, -120.29
      - 2.39
@@ -463,3 +463,17 @@ The stress column of the first row is the old figure, of the core pair and the L
 Halving the varactor's finger count at the same width (A) cut its rf-mode substrate loss, but with the larger swing each segment's transition is smeared over about 0.5 V, so KVCO and the tuning of each band fell, and the coverage margin at slow with it (C). The varactor was made larger again with its wide fingers (C, D), which brought the coverage margin back and lowered the coupling of segment 0, but raised KVCO at 0.6 V and with it the tune source's term (-119.5 dBc/Hz in D). The bank's bias resistors of rppd (about 20 kOhm a side) became rhigh of the same size (about 100 kOhm), and the Rp of the point rose from 462 to 476 ohm (E). The largest step was the pair: 12 fingers a half where 16 stood gave less capacitance and less rf-mode loss in the pair, so the fixed capacitors took its place in the tank, and the noise factor fell from 9.5 to 8.8 at a larger swing (F). That swing took the stress figure to 1.497 V, so the tail came back to 15.2 reference units (G, 4.25 mA at fast). A pair of 10 fingers a half at ratio 14 gave a start-up margin of only 2.15 at slow and was not kept.
 
 In G the worst point is band 000 at 0.6 V at fast, -114.15 dBc/Hz, where the tune source's term is -119.2 at a local KVCO of 116 MHz/V. At 0.2 V the tank term is -116.8 with a noise factor of 8.2, a loaded Q of 6.9, 502 ohm and 2.39 Vpp, and the pair's flicker term -120.3. The tail's current at the balanced point is 2.9% below 15.2 times the reference at slow_cold, with 333 mV across it (start-up bench, tail_saturation row).
+
+The crossing of slow transistors with fast passives then missed coverage by 16.7 MHz, with its lowest band stopping at 2.377 GHz, where fast transistors with slow passives kept 29.7 MHz above 2.50 GHz (coverage bench, records/crossings.toml). The wider pair spread had moved the bands up more at fast than at slow. The fixed capacitors went from 11.2 to 11.5 um, which lowered the bands by about 24 MHz and left 1.1 and 3.5 MHz at the two passive crossings, and lengthened the tank lines from 133.7 to 139.0 um, whose figures the top level now carries.
+
+Follower gates at slow_cold and 1.32 V
+--------------------------------------
+
+make crossings on the new circuit gave a stress figure of 1.615 V at slow_cold and 1.32 V, band 000, where the five corners stayed below 1.47 V. It was the buffer followers' gates against vss: their bias from the sink diode and its 8 kOhm reaches 1.108 V there (0.94 V at slow), and the 7.5 um coupling capacitors passed about 0.85 of each side's swing to the gates, whose input capacitance the follower bootstraps. The prescaler copy's tail, 26 mV above its saturation voltage at slow, leaves no room to lower the bias. The coupling capacitors are now 3.5 um, which pass about 0.57 of the swing: 1.449 V at that crossing and 0.65 Vpp of LO at slow band 111 (band bench, extracted; 4 um gave 1.486 V).
+
+The same run's coverage bench at fast transistors and slow passives found no eleventh rise of band 111 at 1.0 V inside its 15 ns record, because that band oscillates at 2.193 GHz there. The record now runs to 16 ns, so that 11 rises from 10 ns fit down to about 2.0 GHz.
+
+Power-down transient at slow_cold and 1.32 V
+--------------------------------------------
+
+The power-down bench stopped at 7.75 ns at slow_cold and 1.32 V with a time step of 1e-22 s, at a breakpoint of the tank's trrandom noise source, with the tank passive and its rf-mode devices off. A largest step of 0.1 ns did not help. The bench now integrates with Gear, which gave 0.0005 uA there and the same figures as the trapezoidal rule, to four digits, at the five corners.
