@@ -1,9 +1,12 @@
 jamtank powerdown: supply current with bias_en and core_en low, band codes 000 and 111
 
 .include benches/jamtank_harness.sp
-* Gear integration, because with trap the passive tank, its rf-mode devices off, stopped at a breakpoint of
-* the tank's noise source with a time step of 1e-22 s at slow_cold and 1.32 V
-.option klu method=gear
+.option klu
+
+* No tank noise: its 50 ps breakpoints stopped the passive tank, its rf-mode devices off, with a time
+* step of 1e-22 s at slow_cold, with trap and with Gear alike.
+.param tank_noise_sigma = 0
+.param tank_noise_step = 1u
 
 vsupply vdd 0 {vdd}
 vbias bias_in 0 0
