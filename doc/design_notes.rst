@@ -476,4 +476,4 @@ The same run's coverage bench at fast transistors and slow passives found no ele
 Power-down transient at slow_cold and 1.32 V
 --------------------------------------------
 
-The power-down bench stopped at 7.75 ns at slow_cold and 1.32 V with a time step of 1e-22 s, at a breakpoint of the tank's trrandom noise source, with the tank passive and its rf-mode devices off. A largest step of 0.1 ns did not help, Gear integration stopped at 87.6 ns instead, and Gear with a relative tolerance of 1e-3 passed there but stopped at slow_cold and 1.08 V. A shunt of 1e12 ohm on every node passed but moved the figure. The power-down bench needs no oscillation, so it now sets the noise source's amplitude to zero and its step to 1 us, and keeps the trapezoidal rule. The five corners then give the same current within 1 nA (0.308 uA at fast), and slow_cold at 1.32 V gives 0.0013 uA.
+The power-down bench stopped at 7.75 ns at slow_cold and 1.32 V with a time step of 1e-22 s, at a breakpoint of the tank's trrandom noise source, with the tank passive and its rf-mode devices off. A largest step of 0.1 ns did not help, Gear integration stopped at 87.6 ns instead, and Gear with a relative tolerance of 1e-3 passed there but stopped at slow_cold and 1.08 V. A shunt of 1e12 ohm on every node passed but moved the figure. The power-down bench needs no oscillation, so it now sets the noise source's amplitude to zero and its step to 1 us, and keeps the trapezoidal rule. The five corners then give the same current within 1.1 nA (0.308 uA at fast), and slow_cold at 1.32 V gives 0.0013 uA.
