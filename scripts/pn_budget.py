@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from table import InputError, Parser, number, read_lines, read_values, run
-from tail_noise import logical_lines
+from tail_noise import netlist_lines
 
 TUNE_POINTS = (0.2, 0.6, 1.0)
 BANDS = (0, 7)
@@ -24,20 +24,14 @@ LOSS_BLOCKS = (
     ("wiring", "Tank wiring"),
     ("rest", "Tail, bias and bench"),
 )
+# the pair's noise in its parts, then the other blocks as in the loss table
 NOISE_ROWS = (
     ("core_channel", "Core pair, channel (thermal and flicker)"),
     ("core_gate", "Core pair, gate resistance"),
     ("core_induced", "Core pair, induced gate noise"),
     ("core_substrate", "Core pair, substrate resistors"),
     ("core_other", "Core pair, other PSP sources"),
-    ("coil", "Coil"),
-    ("varactor", "Varactor segments"),
-    ("bank", "Bank"),
-    ("fixed", "Fixed capacitors"),
-    ("buffer", "Buffer and prescaler load"),
-    ("wiring", "Tank wiring"),
-    ("rest", "Tail, bias and bench"),
-)
+) + tuple(block for block in LOSS_BLOCKS if block[0] != "core")
 
 # the noise sources of a PSP transistor by their names in the model, sorted into the pair's rows
 PSP_SOURCES = {
@@ -126,17 +120,9 @@ def parse_netlist(paths):
     subcircuits, top, directives = {}, [], []
     names = {Path(path).name for path in paths}
     for path in paths:
-        current, control = None, False
-        for line in logical_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword in (".control", ".endc"):
-                control = keyword == ".control"
-            elif control:
-                continue
-            elif keyword == ".subckt":
-                if len(words) < 2:
-                    raise InputError(f"{path}: .subckt without a name")
+        current = None
+        for line, words, keyword in netlist_lines(path):
+            if keyword == ".subckt":
                 if any("=" in word or word.lower() == "params:" for word in words[2:]):
                     raise InputError(f"{path}: subcircuit {words[1]} has parameters, which a flat copy cannot hold")
                 current = ([word.lower() for word in words[2:]], [])

@@ -33,20 +33,26 @@ def logical_lines(path):
     return lines
 
 
+def netlist_lines(path):
+    # logical lines outside .control blocks, each with its words and its first word in lower case
+    control = False
+    for line in logical_lines(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif not control:
+            if keyword == ".subckt" and len(words) < 2:
+                raise InputError(f"{path}: .subckt without a name")
+            yield line, words, keyword
+
+
 def parse_netlist(paths):
     subcircuits, top = {}, []
     for path in paths:
-        current, control = None, False
-        for line in logical_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword in (".control", ".endc"):
-                control = keyword == ".control"
-            elif control:
-                continue
-            elif keyword == ".subckt":
-                if len(words) < 2:
-                    raise InputError(f"{path}: .subckt without a name")
+        current = None
+        for line, words, keyword in netlist_lines(path):
+            if keyword == ".subckt":
                 current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
                 subcircuits[current[0]] = current
             elif keyword == ".ends":

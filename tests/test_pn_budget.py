@@ -334,20 +334,22 @@ def test_noise_without_summary_fails(tmp_path):
         noise(tmp_path, NOISE[:-1])
 
 
-def test_element_of_no_block_fails(tmp_path):
+def leaves_with(tmp_path, element):
+    # the small group with its wiring capacitor replaced by the given element
     leaves_of(tmp_path, 100, 300)
-    cells = CELLS.replace("{half}", "150").replace("Cw0 tankp tankn 2f", "X9 tankp tankn tankn vss sg13_lv_nmos")
+    cells = CELLS.replace("{half}", "150").replace("Cw0 tankp tankn 2f", element)
     (tmp_path / "cells.spice").write_text(cells)
-    leaves = pn_budget.flatten(*pn_budget.parse_netlist([tmp_path / "run.sp", tmp_path / "cells.spice"])[:2])
+    return pn_budget.flatten(*pn_budget.parse_netlist([tmp_path / "run.sp", tmp_path / "cells.spice"])[:2])
+
+
+def test_element_of_no_block_fails(tmp_path):
+    leaves = leaves_with(tmp_path, "X9 tankp tankn tankn vss sg13_lv_nmos")
     with pytest.raises(InputError, match="xdut.xosc.x9 .* belongs to no block"):
         pn_budget.assign(leaves)
 
 
 def test_anonymous_net_in_two_blocks_fails(tmp_path):
-    leaves_of(tmp_path, 100, 300)
-    cells = CELLS.replace("{half}", "150").replace("Cw0 tankp tankn 2f", "X9 net_5_6 xvar_gate0p vss rppd")
-    (tmp_path / "cells.spice").write_text(cells)
-    leaves = pn_budget.flatten(*pn_budget.parse_netlist([tmp_path / "run.sp", tmp_path / "cells.spice"])[:2])
+    leaves = leaves_with(tmp_path, "X9 net_5_6 xvar_gate0p vss rppd")
     with pytest.raises(InputError, match="reaches the blocks bank, varactor"):
         pn_budget.assign(leaves)
 
