@@ -466,7 +466,7 @@ In G the worst point is band 000 at 0.6 V at fast, -114.15 dBc/Hz, where the tun
 
 The crossing of slow transistors with fast passives then missed coverage by 16.7 MHz, with its lowest band stopping at 2.377 GHz, where fast transistors with slow passives kept 29.7 MHz above 2.50 GHz (coverage bench, records/crossings.toml). The wider pair spread had moved the bands up more at fast than at slow. The fixed capacitors went from 11.2 to 11.5 um, which lowered the bands by about 24 MHz and left 1.1 and 3.5 MHz at the two passive crossings, and lengthened the tank lines from 133.7 to 139.0 um, whose figures the top level now carries.
 
-make pn-budget on the final circuit (fixed capacitors of 11.53 um, buffer coupling of 3.5 um, below) puts the worst point of tt and fast_cold at band 000 and 0.2 V, and of slow, slow_cold and fast at band 000 and 0.6 V, with -114.44 dBc/Hz at fast as the worst of all. There the tank loses 1.999 mS at the carrier with the tail off, where it lost 2.185 mS before: the coil 1.370 mS (68.5%), the varactor segments 0.462 mS, the core pair 0.109 mS, the bank 0.027 mS, the tank wiring 0.026 mS and the buffer 0.003 mS. The varactors are still the largest loss after the coil, and the tune source's term (-119.4 dBc/Hz at a local KVCO of about 115 MHz/V) is now the largest term after the tank's (-117.4).
+make pn-budget on the final circuit (fixed capacitors of 11.53 um, buffer coupling of 3.5 um, below) puts the worst point of tt and fast_cold at band 000 and 0.2 V, and of slow, slow_cold and fast at band 000 and 0.6 V, with -114.44 dBc/Hz at fast as the worst of all. There the tank loses 1.999 mS at the carrier with the tail off, where it lost 2.185 mS before: the coil 1.370 mS (68.5%), the varactor segments 0.462 mS, the core pair 0.109 mS, the bank 0.027 mS, the tank wiring 0.026 mS and the buffer 0.003 mS. The varactors are still the largest loss after the coil, and the tune source's term (-119.4 dBc/Hz at a local KVCO of 113 MHz/V) is now the largest term after the tank's (-117.4).
 
 Follower gates at slow_cold and 1.32 V
 --------------------------------------

@@ -114,12 +114,12 @@ The tank lines, by scripts/tank_wiring.py on the built layout of the same CI run
 
 | Figure, per side | Budget | tankp | tankn |
 |---|---|---|---|
-| Length from the coil pin to the farthest element (um) | at most about 150 | 133.6 | 133.6 |
-| Resistance over that length, at 2.4 GHz (ohm) | at most 0.3 | 0.137 | 0.139 |
-| Loop inductance over that length (nH) | at most 0.15 | 0.079 | 0.079 |
-| Via path to the core's gates (ohm) | at most 3 | 0.49 | 0.68 |
-| Equivalent series inductance, band 000 / 111 (pH) | | 1.54 / 4.07 | 1.75 / 4.35 |
-| Equivalent series resistance, band 000 / 111 (ohm) | | 0.073 / 0.057 | 0.085 / 0.065 |
+| Length from the coil pin to the farthest element (um) | at most about 150 | 139.0 | 139.0 |
+| Resistance over that length, at 2.4 GHz (ohm) | at most 0.3 | 0.143 | 0.145 |
+| Loop inductance over that length (nH) | at most 0.15 | 0.082 | 0.082 |
+| Via path to the core's gates (ohm) | at most 3 | 0.49 | 0.56 |
+| Equivalent series inductance, band 000 / 111 (pH) | | 1.63 / 4.31 | 1.85 / 4.60 |
+| Equivalent series resistance, band 000 / 111 (ohm) | | 0.070 / 0.056 | 0.088 / 0.067 |
 
 The top level (spice/jamtank.sp) carries the band 111 equivalents between the coil and the group, and make's extract recipe held them to the script's within 10% in the same run. By the design review's figures (review R20 to R24), the first drawing's lines were 428 um of 4 um TopMetal1 with 1.9 ohm and 0.24 nH a side, and its single-cut via stacks put about 40 ohm in each side's gate path.
 
