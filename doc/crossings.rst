@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's ranges allow corners that the sign-off's five do not reach: fast transistors and hot at the lowest supply, slow transistors and cold at the highest supply, and the passives at one extreme against the transistors at the other. `make crossings` runs the startup, supply, powerdown, coverage and band benches once at each of them, outside CI, on the extracted oscillator group (second drawing, tank transistors in the kit's RF mode, the tank wiring's series L and R in the top level) with the buffer and coil as schematic. The passive crossings are corners of records/crossings.toml, which includes signoff/jamtank.toml. The figures below come from the run of 2026-12-25 at commit bfeec42, whose circuits and layout are those of commit 13c898b (build/crossings/fast_low_supply.log, slow_cold_high_supply.log and passives.log; the band figures are the worst of the eight bands), and are extracted.
+The specification's ranges allow corners that the sign-off's five do not reach: fast transistors and hot at the lowest supply, slow transistors and cold at the highest supply, and the passives at one extreme against the transistors at the other. `make crossings` runs the startup, supply, powerdown, coverage and band benches once at each of them, outside CI, on the extracted oscillator group (tank transistors in the kit's RF mode, the tank wiring's series L and R in the top level) with the buffer and coil as schematic. The passive crossings are corners of records/crossings.toml, which includes signoff/jamtank.toml. The figures below come from the run of 2026-12-25 at commit 4c8afc3, the circuit with the raised tail and the narrower pair (build/crossings/fast_low_supply.log, slow_cold_high_supply.log and passives.log; the band figures are the worst of the eight bands), and are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -14,63 +14,75 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
      - ss, 1.08 V, 85 C, res and cap bcs
    * - Coverage margin (MHz)
      - at least 0
-     - 12.6 (bands 2.326 to 2.616 GHz)
-     - 9.0 (bands 2.229 to 2.562 GHz)
-     - 8.5 (bands 2.200 to 2.509 GHz)
-     - 0.9 (bands 2.359 to 2.666 GHz)
+     - 14.3 (bands 2.333 to 2.628 GHz)
+     - 9.8 (bands 2.216 to 2.540 GHz)
+     - 1.9 (bands 2.193 to 2.502 GHz)
+     - 2.3 (bands 2.358 to 2.664 GHz)
    * - KVCO, lowest (MHz/V)
      - at least 25
-     - 34.3
-     - 32.7
-     - 35.2
-     - 48.0
+     - 37.2
+     - 49.4
+     - 45.5
+     - 49.3
    * - KVCO, highest (MHz/V)
      - at most 125
-     - 112.4
-     - 99.3
-     - 100.1
-     - 110.5
+     - 107.3
+     - 94.1
+     - 88.8
+     - 107.4
    * - Tank amplitude, lowest (mVpp)
      - at least 400
-     - 1579
-     - 1713
-     - 1558
-     - 1629
+     - 2015
+     - 2130
+     - 1969
+     - 2059
    * - LO swing, lowest (mVpp)
      - at least 250
-     - 794
-     - 1039
-     - 905
-     - 826
+     - 559
+     - 787
+     - 683
+     - 583
    * - Start-up margin, band 111 at 1.0 V
      - at least 2
-     - 2.69
-     - 2.90
-     - 2.53
-     - 2.53
+     - 2.82
+     - 2.97
+     - 2.61
+     - 2.62
    * - Supply current (mA)
      - at most 9
-     - 4.98
-     - 5.21
-     - 5.42
-     - 4.59
+     - 5.85
+     - 6.09
+     - 6.30
+     - 5.45
    * - Power-down current (uA)
      - at most 2
-     - 0.25
-     - 0.0005
      - 0.28
-     - 0.015
+     - 0.0013
+     - 0.31
+     - 0.018
    * - Largest terminal-pair voltage (V)
      - at most 1.5
-     - 1.10
-     - 1.37
-     - 1.35
-     - 1.12
+     - 1.43
+     - 1.47
+     - 1.44
+     - 1.43
    * - Prescaler copy tail above saturation (mV)
      - at least 0
-     - 129
-     - 207
-     - 302
-     - 28
+     - 141
+     - 224
+     - 313
+     - 43
+   * - Tail current against 15.2 times the reference (%)
+     - within 5
+     - -2.4
+     - -1.0
+     - -2.6
+     - -2.3
+   * - Lowest band's small-signal resonance (GHz)
+     - at most 2.36
+     - 2.322
+     - 2.203
+     - 2.188
+     - 2.346
 
-Every row is met at all four crossings, coverage too. The least margin is 0.9 MHz with slow transistors and fast passives, where the lowest band stops at 2.359 GHz at 1.0 V. The first drawing missed coverage at both passive crossings (-32.7 and -0.5 MHz); the larger varactor and the re-centred bank and fixed capacitor of the second drawing (doc/design_notes.rst) bring both in. Power-down at fast misses the stretch limit of 0.2 uA at the crossings as at the fast corner, and stretch rows gate nothing.
+Every row is met at all four crossings. The least coverage margins are at the two passive crossings, 1.9 MHz with fast transistors and slow passives, whose highest band reaches 2.502 GHz at 0.2 V, and 2.3 MHz with slow transistors and fast passives, whose lowest band stops at 2.358 GHz at 1.0 V. The fixed capacitors were set to balance the two (doc/design_notes.rst). The largest terminal-pair voltage is varactor segment 0's gate against vtune at 1.05 V in band 000, 1.47 V at slow_cold and 1.32 V, after the buffer's coupling was made smaller for the follower gates, which reached 1.62 V there with the 7.5 um coupling of the first run. Power-down at fast misses the stretch limit of 0.2 uA at the crossings as at the fast corner, and stretch rows gate nothing.
