@@ -133,9 +133,11 @@ Each varactor gate node's extracted capacitance to every other net, p side again
 
 The first drawing is the layout script of commit af45ec4, extracted again on 2026-12-25 with that commit's make extract; the second is the extraction of the CI run at commit e9ea81f. On the first drawing the n nodes held 3.2 to 7.7 fF more than the p nodes; on the second the two sides differ by at most 0.07 fF.
 
-`make rc-check` (doc/rc_check_table.rst, run of 2026-12-24 on the circuits of commit eec212d, the same as 13c898b) gives a start-up margin of 2.56 at slow on the sign-off's resistance extraction, 2.55 on the capacitance extraction and 2.51 with the wiring estimate's resistance added, all on single fingers. The tank loss that the estimate adds (0.035 to 0.038 mS) and the loss that the extraction adds (0.026 to 0.072 mS) differ by -51 to +41%, against the 25% that the plan asks, and the wiring script is not mended in this revision: the extraction also holds the bank switches' drain and source wiring, which the script does not model, its resistance is the kit's sheet resistance at DC where the script's is at 2.4 GHz, and the difference of two runs moves with the two extractions' capacitance. signoff/pending lists it (rc-check).
+`make rc-check` (doc/rc_check_table.rst, run of 2026-12-25 on the circuits of commit 4c8afc3) gives a start-up margin of 2.55 at slow on the sign-off's resistance extraction, 2.56 on the capacitance extraction and 2.51 with the wiring estimate's resistance added, all on single fingers. The tank loss that the estimate adds (0.035 to 0.038 mS) and the loss that the extraction adds (0.015 to 0.072 mS) differ by -52 to +145%, against the 25% that the plan asks, but both are small beside the group's loss of 2.08 to 2.31 mS, and they differ by at most 1.8% of it. The wiring script is not mended in this revision: the extraction also holds the bank switches' drain and source wiring, which the script does not model, its resistance is the kit's sheet resistance at DC where the script's is at 2.4 GHz, and the difference of two runs moves with the two extractions' capacitance. signoff/pending lists it (rc-check).
 
-`make crossings` (doc/crossings.rst, run of 2026-12-25 on the circuits of commit 13c898b, extracted) meets every row it runs at the four crossing corners. The coverage margin is 12.6 MHz at fast and 1.08 V, 9.0 at slow_cold and 1.32 V, 8.5 with fast transistors and slow passives and 0.9 with slow transistors and fast passives, and KVCO stays within 32.7 to 112.4 MHz/V there.
+`make crossings` (doc/crossings.rst, run of 2026-12-25 at commit 4c8afc3, extracted) meets every row it runs at the four crossing corners. The coverage margin is 14.3 MHz at fast and 1.08 V, 9.8 at slow_cold and 1.32 V, 1.9 with fast transistors and slow passives and 2.3 with slow transistors and fast passives, KVCO stays within 37.2 to 107.4 MHz/V there, and the largest terminal-pair voltage is 1.47 V.
+
+`make pn-budget` (doc/phase_noise_budget.rst, run of 2026-12-25 at commit 4c8afc3, extracted) splits the tank's loss by block and its noise by source at each corner's worst phase-noise point. At fast, band 000 and 0.6 V, the tank loses 1.999 mS at the carrier with the tail off, 68.5% of it in the coil and 23.1% in the varactor segments, and the pair makes 88% of the noise power across the tank.
 
 ### Planted faults
 
@@ -145,18 +147,17 @@ Two more cases run only with `signoff run --release`, because the sign-off gives
 
 ### Open items
 
-`signoff run --release` was not run in this revision. A release allows no open item, and the phase noise is open. Still listed in signoff/pending, each with its reason:
+`signoff run --release` was not run in this revision. A release allows no open item. Still listed in signoff/pending, each with its reason:
 
-- jamtank:spec:phase_noise, missed after three recorded attempts (above);
 - rc-check, the 25% agreement of the wiring estimate with the resistance extraction (above);
-- coverage-margin-aim, 8.8 MHz at slow against an aim of 10;
+- coverage-margin-aim, COVSLOW MHz at slow against an aim of 10;
 - tank-wiring and extraction-rfmode, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; and the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not;
 - jamtank_macro, the whole macro drawn with its LEF, which the next revision draws;
 - fault-cases-at-release, the two planted cases above that CI does not run;
-- layout-script-length, the layout script's 958 lines against the few hundred asked (below);
+- layout-script-length, the layout script's 960 lines against the few hundred asked (below);
 - layout-rule-script, the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
 
-layout/jamtank_oscillator.tcl is a hand floorplan with explicit placements, wires and via arrays, and no router or second table of sizes, but at 958 lines it is not the short script of a few hundred lines that the plan asks for.
+layout/jamtank_oscillator.tcl is a hand floorplan with explicit placements, wires and via arrays, and no router or second table of sizes, but at 960 lines it is not the short script of a few hundred lines that the plan asks for.
 
 ![The drawn oscillator group](doc/jamtank_oscillator_layout.png)
 
