@@ -1,7 +1,7 @@
 jamtank: 2.4 GHz LC VCO for Bluetooth Low Energy
 =================================================
 
-jamtank is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the synthesizer of a Bluetooth Low Energy radio. It covers 2.36 to 2.50 GHz at every corner with a KVCO between 25 and 125 MHz/V, so that the loop gain of the synthesizer stays steady. Coarse steps come from a 3-bit binary-weighted bank of cap_cmim capacitors switched by sg13_lv NMOS, and fine tuning from a small sg13_lv PMOS varactor coupled through series cap_cmim capacitors. A PMOS cross-coupled pair, fed from a PMOS tail mirror at vdd, drives a tank whose coil centre tap sits at vss. A differential source follower buffers the tank into the prescaler. The macro powers down to below 0.3 uA, and a wake-up sequencer brings it from enable to a settled oscillation in 437.5 ns or less.
+jamtank is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the synthesizer of a Bluetooth Low Energy radio. It covers 2.36 to 2.50 GHz at every corner with a KVCO between 25 and 125 MHz/V, so that the loop gain of the synthesizer stays steady. Coarse steps come from a 3-bit binary-weighted bank of cap_cmim capacitors switched by sg13_lv NMOS, and fine tuning from a small sg13_lv PMOS varactor coupled through series cap_cmim capacitors. A PMOS cross-coupled pair, fed from a PMOS tail mirror at vdd, drives a tank whose coil centre tap sits at vss. A differential source follower buffers the tank into the prescaler. The macro powers down to below 0.32 uA, and a wake-up sequencer brings it from enable to a settled oscillation in 437.5 ns or less.
 
 Block diagram
 -------------
@@ -22,7 +22,7 @@ Block diagram
 
        en, clk_ref, rst_n --> [ sequencer ] --> bias_en, settle, core_en, ready
 
-The oscillator group (core, tail, bank, varactor and fixed capacitor) is the drawn layout, 450.0 by 191.1 um, with the core pair at the coil pins and two 12 um tank lines of TopMetal2 over TopMetal1. The coil and the buffer are not drawn. The sequencer is synthesised logic on the logic supply.
+The oscillator group (core, tail, bank, varactor and fixed capacitor) is the drawn layout, 496.2 by 196.5 um, with the core pair at the coil pins and two 12 um tank lines of TopMetal2 over TopMetal1. The coil and the buffer are not drawn. The sequencer is synthesised logic on the logic supply.
 
 .. image:: jamtank_oscillator_layout.png
    :width: 300
@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit 7af0588 (spec/values.csv of signoff/jamtank.toml), on the second drawing with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. The phase noise misses its limit of -112 dBc/Hz at four corners, by up to 0.71 dB, and stands open in signoff/pending.
+Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit 139e66b (spec/values.csv of signoff/jamtank.toml), with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. Every row of the specification that the table holds is met.
 
 .. list-table::
    :header-rows: 1
@@ -128,52 +128,52 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - Unit
      - Bench
    * - Lowest band edge, 0.2 to 1.0 V
-     - 2.227
-     - 2.278
-     - 2.330
+     - 2.213
+     - 2.273
+     - 2.337
      - GHz
      - coverage
    * - Highest band edge, 0.2 to 1.0 V
-     - 2.554
-     - 2.591
-     - 2.625
+     - 2.533
+     - 2.584
+     - 2.634
      - GHz
      - coverage
    * - Coverage margin inside 2.36 to 2.50 GHz
-     - 8.8
-     - 11.3
-     - 13.4
+     - 9.9
+     - 12.5
+     - 15.1
      - MHz
      - coverage
    * - KVCO, every band, 0.2 to 1.0 V
-     - 30.2
-     - 44.4 to 106.4
-     - 112.9
+     - 37.2
+     - 48.9 to 100.6
+     - 107.8
      - MHz/V
      - band
    * - Differential tank amplitude
-     - 1522
-     - 1660
-     -
+     - 1913
+     - 2086
+     - 
      - mVpp
      - band
    * - LO swing at the prescaler input
-     - 848
-     - 924
-     -
+     - 623
+     - 676
+     - 
      - mVpp
      - band
    * - Start-up margin, band 111 at 1.0 V
-     - 2.33
-     - 2.76
-     - 3.25
-     -
+     - 2.39
+     - 2.84
+     - 3.37
+     - 
      - startup
    * - Start-up margin with mismatch, slow
-     - 2.32
-     -
-     -
-     -
+     - 2.38
+     - 
+     - 
+     - 
      - startup, 8 samples
    * - Wake-up, en to ready
      - 419.9
@@ -182,53 +182,59 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - ns
      - wakeup
    * - Amplitude error from ready on
-     -
-     - 0.34
-     - 1.11
+     - 
+     - 0.66
+     - 1.60
      - %
      - wakeup
    * - Phase noise at 1 MHz, estimate
-     -
-     - -111.7
-     - -111.3
+     - 
+     - -115.3
+     - -114.4
      - dBc/Hz
      - phase_noise
    * - Supply current, tt
-     -
-     - 5.10
-     - 5.16
+     - 
+     - 5.99
+     - 6.06
      - mA
      - supply, max with mismatch
    * - Power-down current
-     -
-     - 0.005
-     - 0.28
+     - 
+     - 0.007
+     - 0.31
      - uA
      - powerdown
-   * - Largest terminal-pair voltage, core and bank switch
-     -
-     - 1.24
-     - 1.35
+   * - Tail current against 15.2 times iref, balanced point
+     - -2.9
+     - -1.5
+     - -1.0
+     - %
+     - startup
+   * - Largest terminal-pair voltage: core, bank switch, varactor gates, follower gates
+     - 
+     - 1.45
+     - 1.46
      - V
      - band
    * - Model frequency against transistors, 9 points
-     -
-     - 0.18
-     - 0.31
+     - 
+     - 0.11
+     - 0.29
      - %
      - model
    * - Overlap of adjacent bands, model
-     - 18.2
-     - 24.0
-     - 29.8
+     - 19.4
+     - 26.6
+     - 33.7
      - MHz
      - model
 
-Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit 7af0588):
+Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit 139e66b):
 
 .. image:: plots/tuning.png
 
-KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit 7af0588):
+KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit 139e66b):
 
 .. image:: plots/kvco.png
 
@@ -254,21 +260,21 @@ Wake-up
      - 4 cycles after core_en
      - 437.5 ns
 
-A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit 7af0588), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.1% of its final value from ready on (worst corner, fast).
+A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit 139e66b), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.6% of its final value from ready on (worst corner, fast).
 
 .. image:: plots/wakeup.png
 
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000 at vtune 0.2 V. The terms at tt and slow (extracted group, phase_noise bench, CI run at commit 7af0588):
+The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000, at vtune 0.2 V at tt and fast_cold and at 0.6 V at slow, slow_cold and fast, where KVCO peaks and the tune source's term rises. The terms of the worst point at tt and slow (extracted group, phase_noise bench, CI run at commit 139e66b):
 
 .. image:: plots/phase_noise.png
 
 Band map
 --------
 
-The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 42 MHz at the top and 32 MHz at the bottom (at 0.2 V), and each band tunes over 54 to 71 MHz between 0.2 and 1.0 V (model, make band-map of 2026-12-25 on the second drawing, extracted group).
+The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 42 MHz at the top and 31 MHz at the bottom (at 0.2 V), and each band tunes over 56 to 74 MHz between 0.2 and 1.0 V (model, make band-map of 2026-12-25 on the circuits of commit 4c8afc3, extracted group).
 
 Real-number model
 -----------------
@@ -279,9 +285,9 @@ Integration notes
 -----------------
 
 - The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a 10 kOhm line lifts by enough to lower the frequency by about 0.3% against a stiff line (model bench drive at tt). The loop filter's last capacitor should sit next to the macro.
-- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 18.2 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit 7af0588).
+- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 19.4 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit 139e66b).
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
-- The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.1 and 4.4 pH and 0.057 and 0.065 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
+- The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.3 and 4.6 pH and 0.056 and 0.067 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
 - lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.
 - The sequencer runs from the 32 MHz reference. Its counts are parameters of rtl/jamtank_sequencer.sv. The flow (flow/run) closes it at the slow and fast corners with a 5% derate.
 

@@ -186,7 +186,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The phase-noise row missed by 0.74 dB at fast band 000 (-111.26 dBc/Hz), and its three recorded attempts all changed the pair's geometry alone, with 3.9 mA of supply room and the tail's current untried.
      - high
      - The tail raised by its mirror ratio to 15.2 reference units at the same 275 uA (4.25 mA at fast), the pair narrowed to 12 fingers a half, the varactor on wider fingers and re-centred, the bank's bias resistors of rhigh, the buffer's coupling made smaller. Seven attempts from the budget are in doc/design_notes.rst.
-     - the phase_noise row at every corner and both bands in the clean-clone CI run of CIRUN, and make pn-budget (doc/phase_noise_budget.rst)
+     - the phase_noise row at every corner and both bands in the clean-clone CI run of 139e66b, and make pn-budget (doc/phase_noise_budget.rst)
    * - R33
      - A third of the tank's loss at band 000 was not the coil, and no record split it by block.
      - high

@@ -17,7 +17,7 @@ Noise factor
 
 The noise factor is taken at one point of the cycle, the balanced operating point, and stands for the whole cycle. That is fair where the pair's noise over the cycle, weighted by the tank's impulse sensitivity, comes out near its value at that point. The design review checked it at fast band 000 on the drawing of commit b2e3485, with 3.3 mA in the tail: the pair alone, its tank nodes held at plus and minus 0.443 V times the cosine of the phase in 10 degree steps and its common source at the oscillation's mean tail voltage of 0.485 V, gave a noise current into the shorted tank of 20.9 pA/rtHz at the swing's peak, 14.4 at the zero crossing and 18.2 at 50 degrees, where the pair's current peaks. Weighted by the impulse sensitivity of a sinusoidal tank (sin squared, normalised), the average was 16.8 pA/rtHz, against 16.7 at the balanced point. The swing's peak came within 0.04 V of the tail node, so the conducting device entered triode and stayed noisy where the tank is most sensitive.
 
-A pair whose swing stays clear of the tail node approaches a noise factor of 1 + gamma (Rael and Abidi, Physical processes of phase noise in differential LC oscillators), and there the balanced point would overstate the noise. In this design the swing reaches the tail node, so the balanced point is kept as the row's figure. The check was not repeated on the design that stands, whose noise factor at the same point is 8.2 at 2.39 Vpp and 4.25 mA, against 7.3 at 1.77 Vpp and 3.3 mA before (phase_noise bench, extracted). doc/phase_noise_budget.rst splits the noise at the balanced point by source.
+A pair whose swing stays clear of the tail node approaches a noise factor of 1 + gamma (Rael and Abidi, Physical processes of phase noise in differential LC oscillators), and there the balanced point would overstate the noise. In this design the swing reaches the tail node, so the balanced point is kept as the row's figure. The check was not repeated on the design that stands, whose noise factor at the same point is 8.2 at 2.37 Vpp and 4.25 mA, against 7.3 at 1.77 Vpp and 3.3 mA before (phase_noise bench, extracted, CI run at commit 139e66b). doc/phase_noise_budget.rst splits the noise at the balanced point by source.
 
 FM terms
 --------

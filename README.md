@@ -69,46 +69,45 @@ rtl/jamtank_model.sv computes f = 1 / (2 pi sqrt(L (C_fixed + C_core(A) + C_bank
 
 ## Results
 
-Figures are from the CI run of .ci/run in a clean clone on 2026-12-25 at commit 7af0588 (build/signoff/jamtank/report.json and spec/values.csv). Its circuits and layout are those of commit 13c898b, and its benches take the shorter measurement windows of this revision. Every row ran on the extracted oscillator group of the second drawing (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
+Figures are from the CI run of .ci/run in a clean clone on 2026-12-25 at commit 139e66b (build/signoff/jamtank/report.json and spec/values.csv). Every row ran on the extracted oscillator group (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Whole macro oscillates, LO swing (mVpp) | at least 250 | 967 | | | | | transient |
-| Coverage margin inside the bands (MHz) | at least 0 | 11.3 | 8.8 | 10.0 | 11.8 | 13.4 | coverage |
-| KVCO, lowest (MHz/V) | at least 25 | 44.4 | 36.4 | 30.2 | 35.7 | 43.3 | band |
-| KVCO, highest (MHz/V) | at most 125 | 106.4 | 99.3 | 104.7 | 107.9 | 112.9 | band |
-| Tank amplitude, lowest (mVpp) | at least 400 | 1660 | 1522 | 1591 | 1665 | 1758 | band |
-| LO swing, lowest (mVpp) | at least 250 | 924 | 848 | 902 | 873 | 922 | band |
-| Start-up margin, band 111 at 1.0 V | at least 2 | 2.76 | 2.33 | 2.74 | 2.80 | 3.25 | startup |
+| Whole macro oscillates, LO swing (mVpp) | at least 250 | 725 | | | | | transient |
+| Coverage margin inside the bands (MHz) | at least 0 | 12.5 | 9.9 | 11.1 | 13.2 | 15.1 | coverage |
+| KVCO, lowest (MHz/V) | at least 25 | 48.9 | 48.3 | 47.1 | 37.2 | 42.7 | band |
+| KVCO, highest (MHz/V) | at most 125 | 100.6 | 93.0 | 99.9 | 102.6 | 107.8 | band |
+| Tank amplitude, lowest (mVpp) | at least 400 | 2086 | 1913 | 1982 | 2128 | 2220 | band |
+| LO swing, lowest (mVpp) | at least 250 | 676 | 642 | 679 | 623 | 653 | band |
+| Start-up margin, band 111 at 1.0 V | at least 2 | 2.84 | 2.39 | 2.81 | 2.93 | 3.37 | startup |
 | Wake-up, enable to ready (ns) | at most 500 | 420.0 | 420.1 | 420.1 | 419.9 | 419.9 | wakeup |
-| Amplitude error from ready on (%) | at most 10 | 0.34 | 0.03 | 0.04 | 1.11 | 0.58 | wakeup |
-| Tail current error at ready (%) | at most 5 (own row) | 0.35 | 0.08 | 0.09 | 1.26 | 0.67 | wakeup |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | **-111.7** | **-111.8** | -112.4 | **-111.3** | **-111.7** | phase_noise |
-| Supply current (mA) | at most 9 | 5.10 | | | | | supply |
-| Power-down current (uA) | at most 2 | 0.005 | 0.015 | 0.0002 | 0.277 | 0.008 | powerdown |
-| Largest terminal-pair voltage of core and LSB switch (V) | at most 1.5 (own row) | 1.24 | 1.12 | 1.13 | 1.34 | 1.35 | band |
-| Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 167 | 26 | 29 | 307 | 305 | band |
-| Smallest band step over the mean step, small-signal | at least 0.5 (own row) | 0.87 | 0.86 | 0.87 | 0.88 | 0.88 | startup |
-| Lowest band's small-signal resonance (GHz) | at most 2.36 (own row) | 2.259 | 2.217 | 2.207 | 2.313 | 2.300 | startup |
-| Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.18 | 0.26 | 0.31 | 0.22 | 0.14 | model |
-| Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 24.0 | 18.2 | 20.3 | 27.7 | 29.8 | model |
+| Amplitude error from ready on (%) | at most 10 | 0.66 | 0.03 | 0.09 | 1.60 | 1.09 | wakeup |
+| Tail current error at ready (%) | at most 5 (own row) | 0.73 | 0.06 | 0.03 | 1.81 | 1.26 | wakeup |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | -115.3 | -115.1 | -116.0 | -114.4 | -115.3 | phase_noise |
+| Supply current (mA) | at most 9 | 5.99 | | | | | supply |
+| Power-down current (uA) | at most 2 | 0.0069 | 0.018 | 0.0011 | 0.308 | 0.0091 | powerdown |
+| Largest terminal-pair voltage of core, LSB switch, varactor gates and follower gates (V) | at most 1.5 (own row) | 1.45 | 1.43 | 1.44 | 1.45 | 1.46 | band |
+| Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 182 | 40 | 47 | 319 | 321 | band |
+| Tail current against 15.2 times the reference, balanced point (%) | within 5 (own row) | -1.5 | -2.5 | -2.9 | -1.4 | -1.0 | startup |
+| Smallest band step over the mean step, small-signal | at least 0.5 (own row) | 0.87 | 0.86 | 0.86 | 0.88 | 0.88 | startup |
+| Lowest band's small-signal resonance (GHz) | at most 2.36 (own row) | 2.262 | 2.211 | 2.205 | 2.321 | 2.312 | startup |
+| Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.11 | 0.16 | 0.17 | 0.29 | 0.24 | model |
+| Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 26.6 | 19.4 | 22.1 | 30.7 | 33.7 | model |
 | Sequencer testbench failures | 0 | 0 | | | | | sequencer |
 | Unknown outputs after reset | 0 | 0 | | | | | sequencer |
 | Routing and rule violations of the sequencer | 0 | 0 | | | | | flow |
 | Setup slack at slow and fast, 5% derate (ns) | at least 0 | 14.11 | | | | | flow |
 | Hold slack at slow and fast, 5% derate (ns) | at least 0 | 0.115 | | | | | flow |
 
-Figures in bold miss their limit.
+signoff/jamtank.toml ended SIGNOFF PASS: all 30 items met on the extracted group, and the four planted fault cases that CI runs caught. signoff/pending still lists what is not built or not met in the project's own aims (Open items, below). The phase noise meets -112 dBc/Hz at every corner and both bands, worst at fast band 000 and 0.6 V (-114.44 dBc/Hz), where the tank term is -117.4 and the tune source's term -119.4 at a local KVCO of 113 MHz/V. The tail runs at 15.2 times the 275 uA reference (4.05 mA at tt, 4.25 mA at fast), the pair has 12 fingers a half, the varactor's fingers are about 5 um wide, and the bank's bias resistors are rhigh; the attempts that led there are in doc/design_notes.rst (Phase noise from a budget), and doc/phase_noise_budget.rst splits each corner's worst point. The largest terminal-pair voltage is varactor segment 0's gate against vtune at 1.05 V in band 000 (1.46 V at fast_cold). The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (-114.4 dBc/Hz, and 0.31 uA at fast). Stretch rows gate nothing.
 
-signoff/jamtank.toml ended SIGNOFF OPEN: 28 of its 29 items met on the extracted group and the four planted fault cases that CI runs caught, and its only failing row, the phase noise, stands in signoff/pending. The phase noise misses -112 dBc/Hz at four corners, worst at band 000 and 0.2 V (-111.29 dBc/Hz at fast), where the tank term (-114.5 dBc/Hz at fast) and the pair's flicker term (-116.2) make most of the sum. The kit's RF mode, which the first drawing's runs did not carry, costs 1.6 dB on the core pair and 1.1 dB on the varactors at that point, and three attempts on the pair (0.26 um long, 64 fingers, 16 fingers) came no closer (doc/design_notes.rst, Phase noise with the RF mode). The row stays listed with its best figure, -111.26 dBc/Hz from the longer windows of commit b2e3485, and -111.29 dBc/Hz in this run. The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (power-down at fast, 0.28 uA). Stretch rows gate nothing.
-
-With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.32 at slow and a worst supply current of 5.16 mA at tt. The coverage bench puts the bands at 2.278 to 2.591 GHz at tt, 2.227 to 2.554 GHz at slow and 2.330 to 2.625 GHz at fast_cold. The model's band overlap rose from 8.9 MHz to 18.2 MHz at slow, because each band now tunes over more than its step. The coverage margin at slow, 8.8 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench).
+With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.38 at slow and a worst supply current of 6.06 mA at tt. The coverage bench puts the bands at 2.273 to 2.584 GHz at tt, 2.213 to 2.533 GHz at slow and 2.337 to 2.634 GHz at fast_cold. The coverage margin at slow, 9.9 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench).
 
 The model rows and the logic rows hold a single figure for the whole run where the table leaves corners empty: the sequencer's benches and the flow have no corners, and the flow times its own slow and fast corners. The flow placed the sequencer in 35.3 by 35.3 um with 64 cells, 21 of them filler, and its worst hold slack is between the two synchronizer flops at fast.
 
 ### The drawn group
 
-The drawn group is 450.0 by 191.1 um (86,007 um2 by the LVS figure of the same CI run), with 2.6 pF of extracted wiring capacitance in all, where the first drawing was 303.9 by 510.1 um with 3.6 pF (CI run at commit af45ec4). The core pair sits at the coil pins, and the fixed capacitors, the varactor segments and the bank branches follow along the two tank lines, each n half mirrored from its p half. Its own configuration, signoff/jamtank_oscillator.toml, ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.39 at slow, extracted, fingers merged, the group alone with the lumped coil) and its planted tie-strip fault.
+The drawn group is 496.2 by 196.5 um (97,519 um2 by the LVS figure of the same CI run), with 2.7 pF of extracted wiring capacitance in all, where the first drawing was 303.9 by 510.1 um with 3.6 pF (CI run at commit af45ec4). It grew from 450.0 by 191.1 um with the longer tail row of this revision. The core pair sits at the coil pins, and the fixed capacitors, the varactor segments and the bank branches follow along the two tank lines, each n half mirrored from its p half. Its own configuration, signoff/jamtank_oscillator.toml, ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.45 at slow, extracted, fingers merged, the group alone with the lumped coil) and its planted tie-strip fault.
 
 The tank lines, by scripts/tank_wiring.py on the built layout of the same CI run (make extract), against the budgets of the revised plan:
 
@@ -141,7 +140,7 @@ The first drawing is the layout script of commit af45ec4, extracted again on 202
 
 ### Planted faults
 
-Four patches are planted, each on a copy. CI runs five cases, and all were caught in the CI run of commit 7af0588. The core pair with half its fingers moves every band up, and is caught by the lowest band's small-signal resonance (2.381 to 2.516 GHz at the five corners, against at most 2.36) and by the start-up row with mismatch (1.982 to 1.997 at slow in the eight samples). The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the band step row (-2.00 to -2.07 against at least 0.5), because code 001 lands below code 010. ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
+Four patches are planted, each on a copy. CI runs five cases, and all were caught in the CI run of commit 139e66b. The core pair with half its fingers moves every band up, and is caught by the lowest band's small-signal resonance (2.336 to 2.477 GHz at the five corners, over 2.36 at tt, fast and fast_cold) and by the start-up row with mismatch (1.869 to 1.904 at slow in the eight samples). The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the band step row (-2.06 to -2.00 against at least 0.5), because code 001 lands below code 010. ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
 
 Two more cases run only with `signoff run --release`, because the sign-off gives a fault case one core and each would run a long bench at five corners in turn: the half-finger core against the coverage row (-163.4 MHz at fast_cold in the CI run of commit 9c2d046, where that case took 16.3 of the run's 44.5 minutes) and the LSB fault against the model's band overlap (-126.8 MHz at slow in the CI run of commit e9ea81f). signoff/pending lists both (fault-cases-at-release).
 
@@ -150,7 +149,7 @@ Two more cases run only with `signoff run --release`, because the sign-off gives
 `signoff run --release` was not run in this revision. A release allows no open item. Still listed in signoff/pending, each with its reason:
 
 - rc-check, the 25% agreement of the wiring estimate with the resistance extraction (above);
-- coverage-margin-aim, COVSLOW MHz at slow against an aim of 10;
+- coverage-margin-aim, 9.9 MHz at slow against an aim of 10;
 - tank-wiring and extraction-rfmode, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; and the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not;
 - jamtank_macro, the whole macro drawn with its LEF, which the next revision draws;
 - fault-cases-at-release, the two planted cases above that CI does not run;
@@ -183,7 +182,7 @@ The macro's runs simulate build/extracted/jamtank_oscillator_merged.spice, which
 | flow | flow/run with flow/config.mk and flow/constraint.sdc | violations, setup_slack_ns, hold_slack_ns |
 | startup (drawn group) | benches/oscillator_startup.sp | margin, with the group alone and the lumped coil |
 
-Every transient carries a fixed-sequence trrandom noise current across the tank, so the oscillation starts from noise in the transient and wakeup benches. The steady-state benches also give a 0.2 pC kick at 0.2 ns. The band bench walks 0.15 to 1.05 V in 50 mV steps in one transient, with the tune line driven through about 80 Ohm beside the 10 kOhm source, and each step settles for 3.5 ns and measures 8 periods, which resolves a frequency to 0.05 MHz. The coverage, phase_noise and supply benches measure 10 periods from 10 ns of a 15 ns transient, and the wakeup bench records 550 ns from en (doc/design_notes.rst, Measurement windows and CI time). The start-up bench also takes the small-signal resonance of every band at 0.6 V, and two own rows hold the smallest step between adjacent band codes to at least half the mean step and the lowest band's resonance at 1.0 V below 2.36 GHz. The wakeup bench takes its final amplitude and tail current from a second run that starts at the operating point with settle low. The tail current is the sum of the coil's two inductor currents, which is the only DC path of the core.
+Every transient but the power-down bench's carries a fixed-sequence trrandom noise current across the tank, so the oscillation starts from noise in the transient and wakeup benches. The power-down bench needs no oscillation and sets that source to zero, because its 50 ps breakpoints stopped the passive tank at slow_cold. The steady-state benches also give a 0.2 pC kick at 0.2 ns. The band bench walks 0.15 to 1.05 V in 50 mV steps in one transient, with the tune line driven through about 80 Ohm beside the 10 kOhm source, and each step settles for 3.5 ns and measures 8 periods, which resolves a frequency to 0.05 MHz. The coverage, phase_noise and supply benches measure 10 periods from 10 ns of a 16, 15 and 15 ns transient, and the wakeup bench records 550 ns from en (doc/design_notes.rst, Measurement windows and CI time). The start-up bench also takes the small-signal resonance of every band at 0.6 V, and two own rows hold the smallest step between adjacent band codes to at least half the mean step and the lowest band's resonance at 1.0 V below 2.36 GHz. The wakeup bench takes its final amplitude and tail current from a second run that starts at the operating point with settle low. The tail current is the sum of the coil's two inductor currents, which is the only DC path of the core.
 
 Nets inside the drawn group carry their extracted names in the decks (xdut.xosc.xvar_gate0p, not xdut.xosc.xvar.gate0p), so the stress and noise probes work on the extracted netlist, which is what the sign-off simulates. The device stress row probes the core pair, the LSB branch, the six varactor gate nodes against vtune and the buffer followers' gates against vdd, vss and their sources. Only the LSB branch is unique enough to keep its net names after extraction, and the six other branches are copies of it. The start-up bench also prints the varactor tap voltages, the buffer's current and the tail's current at the balanced point, where the tail node is highest, and an own row holds the tail's current within 5% of 15.2 times the reference, which a tail out of saturation would miss.
 
@@ -191,24 +190,24 @@ The measurement scripts in scripts/ are product code with their own tests in tes
 
 ## Run time
 
-The times below are the wall time of each run in the CI run of 2026-12-25 at commit 0923272, on an idle machine, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group of the second drawing with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners. That run's spec/values.csv is identical, line for line, to the one of commit 7af0588 that the results above come from.
+The times below are the wall time of each run in the CI run of 2026-12-25 at commit 139e66b, on an idle machine, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners.
 
 | Bench | Runs at one corner | Wall time a run (s) |
 |---|---|---|
-| transient | 1, 360 ns from power-up, tt only | 189 |
-| coverage | 1, 16 points of 15 ns | 195 to 245 |
-| band | 8, one 162 ns transient of 19 points each | 110 to 193 |
-| startup | 1, ten .ac sweeps, and 8 mismatch samples at slow | 2 to 3 |
-| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 426 to 592 |
-| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 165 to 258 |
-| supply | 1 at tt, and 8 mismatch samples | 14 to 18 |
-| powerdown | 1, two 200 ns transients | 45 to 67 |
+| transient | 1, 360 ns from power-up, tt only | 156 |
+| coverage | 1, 16 points of 16 ns | 199 to 267 |
+| band | 8, one 162 ns transient of 19 points each | 117 to 203 |
+| startup | 1, ten .ac sweeps and two operating points, and 8 mismatch samples at slow | 2 |
+| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 396 to 528 |
+| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 144 to 246 |
+| supply | 1 at tt, and 8 mismatch samples | 13 to 17 |
+| powerdown | 1, two 200 ns transients | 7 |
 | coil | 1, .ac, tt only | under 1 |
-| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 255 to 339 |
+| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 232 to 286 |
 | sequencer | 1, two Icarus runs, no corners | under 1 |
-| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 53 |
+| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 47 |
 
-The whole of .ci/run took 33.0 minutes (10:21 to 10:54 UTC), within the 45 minutes that the revision allows. The tests and the build took about a minute, the spec check of signoff/jamtank.toml 1864 s, its four planted fault cases that CI runs 33 s, and signoff/jamtank_oscillator.toml 26 s. The spec check's runs add up to about 13,900 s. The CI run at commit e9ea81f, with the windows of the previous revision, took 65.7 minutes, of which 2731 s in the spec check (about 20,700 s of runs) and 1110 s in the faults. The CI run at commit 9c2d046, with the new windows and the half-finger core's coverage case still in CI, took 44.5 minutes, of which 1608 s in the spec check (about 12,000 s of runs) and 992 s in the faults, 980 s of them in that one case. The run at commit 7af0588 took 31.9 minutes, with a diagnostic band run at the lowest priority beside it. Every one of these runs ended as it should, signoff/jamtank.toml with SIGNOFF OPEN and every failure in signoff/pending, signoff/jamtank_oscillator.toml with SIGNOFF PASS.
+The whole of .ci/run took 31.8 minutes (15:39 to 16:11 UTC), within the 45 minutes that the revision allows. The tests and the build took about a minute, the spec check of signoff/jamtank.toml 1797 s, its four planted fault cases that CI runs 27 s, and signoff/jamtank_oscillator.toml 34 s. The spec check's runs add up to about 13,600 s. The power-down bench's runs fell from 45 to 67 s to 7 s a corner, because its tank carries no noise source now. The previous revision's CI run at commit 0923272 took 33.0 minutes, and the run at commit e9ea81f, with the windows of the revision before, 65.7 minutes. A clean-clone run of commit 075c54d, the same circuits and benches, gave a spec/values.csv identical to this one's line for line, and failed only its planted fault check, because that commit's half-finger patch had lost its first lines.
 
 ## Running
 
