@@ -380,7 +380,7 @@ Phase noise from a budget
 
 make pn-budget (doc/phase_noise_budget.rst) split the phase-noise point of fast band 000 at 0.2 V on the drawing of commit aa0418a before any change. With the tail off, the tank lost 2.185 mS at the carrier (2.6131 GHz): the coil 1.344 mS, the varactor segments 0.519 mS, the core pair 0.194 mS, the bank 0.092 mS, the tank wiring 0.025 mS and the buffer with the prescaler load 0.010 mS. The noise across the tank at the balanced point, 17.75 pA/rtHz, was the pair's channel 49.5%, its gate resistance 15.3%, its induced gate noise 11.6%, its substrate resistors 9.7%, the coil 8.4% and the varactors 4.5%. So the varactors held the largest loss after the coil, the pair the largest noise, and the tail current set the swing that both are divided by.
 
-Each attempt below is one change on the extracted group, taken from `signoff sim` runs of the phase_noise bench at fast band 000 (the worst point of every corner before and after), the band bench at fast_cold band 000 (KVCO and stress, where the swing is largest) and the coverage bench at slow. The pn_1mhz column is the worst of the three tune points, and the tank and pair-flicker terms are those at 0.2 V. The tail is raised by its mirror ratio at the 275 uA reference, with the source switch (5 um per reference unit) and the charge-return capacitors scaled with it, so the varactor taps stayed at 0.715 and 0.358 V at slow and 0.605 and 0.303 V at fast, and the buffer at 1.05 mA at slow and 1.50 mA at fast, in every attempt (start-up bench).
+Each attempt below is one change on the extracted group, taken from `signoff sim` runs of the phase_noise bench at fast band 000 (the worst corner before and after), the band bench at fast_cold band 000 (KVCO and stress, where the swing is largest) and the coverage bench at slow. The pn_1mhz column is the worst of the three tune points, and the tank and pair-flicker terms are those at 0.2 V. The tail is raised by its mirror ratio at the 275 uA reference, with the source switch (20 um per reference unit, as the reference's own) and the charge-return capacitors scaled with it, so the varactor taps stayed at 0.715 and 0.358 V at slow and 0.605 and 0.303 V at fast, and the buffer at 1.05 mA at slow and 1.50 mA at fast, in every attempt (start-up bench).
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ xgateup gate bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * core tail, 15.2 reference units for 4.2 mA, 1 um long so that its flicker noise at 1 MHz stays
 * below its thermal noise. It is switched in its source, where the switch sees the full supply, and
-* the switch keeps the reference's 5 um of width per unit.
+* the switch keeps the reference switch's 20 um of width per unit.
 xtailsw tailsource core_n vdd vdd sg13_lv_pmos w=305u l=0.13u ng=61
 * drawn as four equal quarters
 xtail_a tail gate tailsource vdd sg13_lv_pmos w=380u l=1u ng=38
