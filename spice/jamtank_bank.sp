@@ -9,8 +9,8 @@ xcn tankn source cap_cmim w=7.56u l=7.56u
 * above 40 at the lowest band
 xsw drain gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=8 rfmode=1
 
-* rhigh, about 100k from each plate to its bias, where rppd gave 20k: off-state loss at band 000 about
-* a fifth, without the room that a longer rppd would take
+* rhigh, about 100k from each plate to its bias, where rppd gave 20k in the same room; with the narrower
+* pair the bank's loss at band 000 fell from 0.092 to 0.027 mS (doc/phase_noise_budget.rst, fast)
 * each drawn as two straight halves in series
 xrd_a drain rdm vss rhigh w=0.5u l=19u
 xrd_b rdm bias vss rhigh w=0.5u l=19u
