@@ -12,6 +12,10 @@ vb1 b1_in 0 0
 vb2 b2_in 0 0
 vtune_src tune_in 0 0.2
 
+* the loop filter's last capacitor, 20 pF at the pin behind the 10 kOhm source. The varactors draw a common
+* current at 2f from vtune, and a bare 10 kOhm lets the pin follow it and lifts the frequency by about 0.9%.
+xhold vtune 0 cap_cmim w=115.5u l=115.5u
+
 * start-up kick, 0.2 pC across the tank
 ikick xdut.tankp xdut.tankn pulse(0 2m 0.2n 20p 20p 100p 1)
 
