@@ -13,7 +13,7 @@ vb2 b2_in 0 0
 vtune_src tune_in 0 0.2
 
 * the loop filter's last capacitor, 20 pF at the pin behind the 10 kOhm source. The varactors draw a common
-* current at 2f from vtune, and a bare 10 kOhm lets the pin follow it and lifts the frequency by about 0.9%.
+* current at 2f from vtune, and a bare 10 kOhm would let the pin follow it and raise the frequency.
 xhold vtune 0 cap_cmim w=115.5u l=115.5u
 
 * start-up kick, 0.2 pC across the tank
