@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's ranges allow corners that the sign-off's five do not reach: fast transistors and hot at the lowest supply, slow transistors and cold at the highest supply, and the passives at one extreme against the transistors at the other. `make crossings` runs the startup, supply, powerdown, coverage and band benches once at each of them, outside CI, on the extracted oscillator group (tank transistors in the kit's RF mode, the tank wiring's series L and R in the top level) with the buffer and coil as schematic. The passive crossings are corners of records/crossings.toml, which includes signoff/jamtank.toml. The figures below come from the run of 2026-12-25 at commit 4c8afc3, the circuit with the raised tail and the narrower pair (build/crossings/fast_low_supply.log, slow_cold_high_supply.log and passives.log; the band figures are the worst of the eight bands), and are extracted.
+The specification's ranges allow corners that the sign-off's five do not reach: fast transistors and hot at the lowest supply, slow transistors and cold at the highest supply, and the passives at one extreme against the transistors at the other. `make crossings` runs the startup, supply, powerdown, coverage and band benches once at each of them, outside CI, on the extracted oscillator group (tank transistors in the kit's RF mode, the tank wiring's series L and R in the top level) with the buffer and coil as schematic. The passive crossings are corners of records/crossings.toml, which includes signoff/jamtank.toml and holds the coverage row at both of them. The coverage bench holds the tune pin with 20 pF behind the 10 kOhm source. The figures below come from the run of 2026-12-26 on the circuits of commit 0b5831f (build/crossings/fast_low_supply.log, slow_cold_high_supply.log and passives.log; the band figures are the worst of the eight bands), and are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -14,37 +14,37 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
      - ss, 1.08 V, 85 C, res and cap bcs
    * - Coverage margin (MHz)
      - at least 0
-     - 14.3 (bands 2.333 to 2.628 GHz)
-     - 9.8 (bands 2.216 to 2.540 GHz)
-     - 1.9 (bands 2.193 to 2.502 GHz)
-     - 2.3 (bands 2.358 to 2.664 GHz)
+     - 13.3 (bands 2.321 to 2.627 GHz)
+     - 9.6 (bands 2.217 to 2.555 GHz)
+     - 5.1 (bands 2.185 to 2.505 GHz)
+     - 5.5 (bands 2.355 to 2.676 GHz)
    * - KVCO, lowest (MHz/V)
      - at least 25
      - 37.2
      - 49.4
      - 45.5
-     - 49.3
+     - 48.6
    * - KVCO, highest (MHz/V)
      - at most 125
-     - 107.3
-     - 94.1
-     - 88.8
-     - 107.4
+     - 110.2
+     - 96.7
+     - 91.5
+     - 111.4
    * - Tank amplitude, lowest (mVpp)
      - at least 400
-     - 2015
+     - 2013
      - 2130
-     - 1969
-     - 2059
+     - 1968
+     - 2058
    * - LO swing, lowest (mVpp)
      - at least 250
-     - 559
+     - 558
      - 787
      - 683
      - 583
    * - Start-up margin, band 111 at 1.0 V
      - at least 2
-     - 2.82
+     - 2.81
      - 2.97
      - 2.61
      - 2.62
@@ -53,19 +53,19 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
      - 5.85
      - 6.09
      - 6.30
-     - 5.45
+     - 5.44
    * - Power-down current (uA)
      - at most 2
      - 0.28
-     - 0.0013
+     - 0.0008
      - 0.31
-     - 0.018
+     - 0.017
    * - Largest terminal-pair voltage (V)
      - at most 1.5
      - 1.43
      - 1.47
+     - 1.45
      - 1.44
-     - 1.43
    * - Prescaler copy tail above saturation (mV)
      - at least 0
      - 141
@@ -85,4 +85,4 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
      - 2.188
      - 2.346
 
-Every row is met at all four crossings. The least coverage margins are at the two passive crossings, 1.9 MHz with fast transistors and slow passives, whose highest band reaches 2.502 GHz at 0.2 V, and 2.3 MHz with slow transistors and fast passives, whose lowest band stops at 2.358 GHz at 1.0 V. The fixed capacitors were set to balance the two (doc/design_notes.rst). The largest terminal-pair voltage is varactor segment 0's gate against vtune at 1.05 V in band 000, 1.47 V at slow_cold and 1.32 V, after the buffer's coupling was made smaller for the follower gates, which reached 1.62 V there with the 7.5 um coupling of the first run. Power-down at fast misses the stretch limit of 0.2 uA at the crossings as at the fast corner, and stretch rows gate nothing.
+Every row is met at all four crossings. The least coverage margins are at the two passive crossings: 5.1 MHz with fast transistors and slow passives, whose highest band reaches 2.505 GHz at 0.2 V, and 5.5 MHz with slow transistors and fast passives, whose lowest band stops at 2.355 GHz at 1.0 V. The bank's unit capacitors and the fixed capacitors are sized to leave about the same margin at both (doc/design_notes.rst). The largest terminal-pair voltage is varactor segment 0's gate against vtune at 1.05 V in band 000, 1.47 V at slow_cold and 1.32 V. Power-down at fast misses the stretch limit of 0.2 uA at the crossings as at the fast corner, and stretch rows gate nothing.

@@ -479,3 +479,40 @@ Power-down transient at slow_cold and 1.32 V
 --------------------------------------------
 
 The power-down bench stopped at 7.75 ns at slow_cold and 1.32 V with a time step of 1e-22 s, at a breakpoint of the tank's trrandom noise source, with the tank passive and its rf-mode devices off. A largest step of 0.1 ns did not help, Gear integration stopped at 87.6 ns instead, and Gear with a relative tolerance of 1e-3 passed there but stopped at slow_cold and 1.08 V. A shunt of 1e12 ohm on every node passed but moved the figure. The power-down bench needs no oscillation, so it now sets the noise source's amplitude to zero and its step to 1 us, and keeps the trapezoidal rule. The five corners then give the same current within 1.1 nA (0.308 uA at fast), and slow_cold at 1.32 V gives 0.0013 uA.
+
+Coverage with the tune pin held
+-------------------------------
+
+The coverage bench drove vtune through the 10 kOhm source alone. The varactors draw a common current at twice the oscillation frequency from vtune, and the bare line let the pin follow it with about 200 mVpp, which raised every band edge. In use the loop filter's last capacitor holds the pin, so the bench now has 20 pF of cap_cmim there. With the pin held, band 000 at 0.2 V reached only 2.4787 GHz with fast transistors and slow passives, a coverage margin of -21.3 MHz, and the lowest band stopped at 2.3543 GHz with slow transistors and fast passives, 5.7 MHz inside (coverage bench, extracted, signoff sim of records/crossings.toml at all seven corners on the circuits of commit 3a1ffef). The five sign-off corners kept 10.6 to 16.3 MHz. The two crossings need about 15 MHz more range than the bands had, so a shift of the fixed capacitance alone could not mend both.
+
+The range from the top band at 0.2 V to the bottom band at 1.0 V grows with the switched capacitance against the fixed. The bank's unit capacitors went from 7.56 to 7.89 um (8.9% more area), each switch from 28.8 to 31.4 um so that the on-branch keeps its RC and its Q, and the fixed capacitors from 11.53 to 11.12 um to re-centre the bands. The varactor was left as it stood, because more of it raises KVCO at fast_cold band 000 and the tune source's phase-noise term with it. That first attempt met the row, with the tank wiring's series L and R of the previous layout still in the top level (signoff sim of the coverage bench at four corners, the band bench at fast_cold band 000, the start-up bench at five corners with eight samples and the phase_noise bench at fast band 000, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - 7.89 um bank, 11.12 um fixed
+   * - Coverage margin, ff transistors with wcs passives (MHz)
+     - -21.3 (2.1846 to 2.4787 GHz)
+     - 6.1 (2.1854 to 2.5061 GHz)
+   * - Coverage margin, ss transistors with bcs passives (MHz)
+     - 5.7 (2.3543 to 2.6509 GHz)
+     - 4.8 (2.3552 to 2.6769 GHz)
+   * - Coverage margin at slow (MHz)
+     - 10.6
+     - 8.4
+   * - Coverage margin at fast_cold (MHz)
+     - 16.3
+     - 15.2
+   * - KVCO at fast_cold band 000, highest (MHz/V)
+     - 107.8
+     - 111.0
+   * - Start-up margin at slow, worst with mismatch
+     - 2.39, 2.38
+     - 2.39, 2.37
+   * - Phase noise at fast band 000, worst of three tune points (dBc/Hz)
+     - -114.4
+     - -114.2
+
+The before column gives the coverage bench with the pin held for the margins, and the CI run of 139e66b for the other rows. Fixed capacitors of 11.13 um then balanced the two passive crossings, and the wiring script's capacitance estimate took the new bank and fixed capacitors, which gave 4.49 and 4.78 pH and 0.0528 and 0.0631 ohm of series tank line at band 111. make crossings on that circuit met every row (doc/crossings.rst). The larger steps take about 3.6 MHz from each overlap of adjacent bands, and KVCO at band 000 rises with the band's frequency, as f cubed.

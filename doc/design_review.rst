@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. All are entered with what was done with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. R38 was met at a passive crossing once the tune pin was held. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - high
      - The tail is raised by its ratio at the same reference, and every attempt lists the tap voltages and the buffer's current. The half-finger core's coverage case stays at release, beside the resonance and start-up cases. The stress figure probes the varactor gates against vtune and the follower gates against vdd, vss and their sources. The gate-bias resistors are unchanged. An own row holds the tail's current at the balanced point within 5% of 15.2 times the reference. The budget sums the power of each element.
      - the device_stress and tail_saturation rows, the start-up bench's tap and buffer figures, the planted cases, and make pn-budget
+   * - R38
+     - Pin held by 20 pF behind 10 kOhm, ff transistors, wcs passives: band 000 reaches 2.479 GHz, margin -21 MHz.
+     - high
+     - Bank units 7.89 um, switches 31.4 um, fixed capacitors 11.13 um. The coverage bench holds the pin.
+     - coverage rows, make crossings
