@@ -12,8 +12,8 @@ vb1 b1_in 0 0
 vb2 b2_in 0 0
 vtune_src tune_in 0 0.6
 
-* The tune line is held as in the band deck, through about 80 Ohm, because the varactors' common
-* current at twice the frequency lifts a 10 kOhm tune line and moves the frequency by about 0.3%.
+* The tune line is held as in the band deck, through about 80 Ohm, because a bare 10 kOhm line lets the
+* pin follow the varactors' common current at twice the frequency, which raises the frequency.
 xtune_fast tune_in vtune 0 rppd w=10u l=3u
 
 * floating, so that the coil's centre tap sets the tank's common mode as in the running oscillator

@@ -284,7 +284,7 @@ rtl/jamtank_model.sv gives the frequency, KVCO, amplitude and its flag, and the 
 Integration notes
 -----------------
 
-- The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a 10 kOhm line lifts by enough to lower the frequency by about 0.3% against a stiff line (model bench drive at tt). The loop filter's last capacitor should sit next to the macro.
+- The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a bare 10 kOhm line lets the pin follow it, which raises the frequency. The loop filter's last capacitor should sit next to the macro.
 - The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 19.4 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit 139e66b).
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
 - The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.3 and 4.6 pH and 0.056 and 0.067 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.

@@ -73,7 +73,7 @@ Four choices need a word, because each moved the error by 0.2 to 0.8% (doc/desig
 - C_core(A) and i_core(A) come from the whole macro with the drawn group, and not from the schematic core. The schematic core gave frequencies 0.4 to 0.8% low at tt.
 - The drive is floating, so that the coil's centre tap sets the tank's common mode at twice the frequency as in the running oscillator. With each side driven from ground, the amplitude came out 4% low at tt and 8% low at fast.
 - The harmonic currents that the drive absorbs flow into the tank in the running oscillator, and their reactive power lowers the frequency (Groszkowski). Their share, sum(n / (n^2 - 1) |I_n|^2) / (w^2 C |V_1|^2) for n = 3 and 5, is added to C_core(A). It is about 0.25% of the tank capacitance at tt (drive at 2.5222 GHz and 2.22 Vpp, extracted group).
-- The tune line is held through about 80 Ohm, as in the band deck, because the varactors' common current at 2f lifts a 10 kOhm line and lowers the frequency by about 0.3%.
+- The tune line is held through about 80 Ohm, as in the band deck, because the varactors draw a common current at 2f from vtune, and a bare 10 kOhm line lets the pin follow it, which raises the frequency.
 
 The varactor's change with vtune comes from the schematic under drive, scaled by the ratio of the extracted group's small-signal tuning to the schematic's (0.94 at tt on the second drawing, make model-params of 2026-12-25; 0.84 on the first), because the drawn varactor's gate nodes carry wiring that the schematic lacks. On the second drawing the balance sets the amplitude at every band and loss point at tt, slow, fast and fast_cold, and the current-limited bound (8 / pi) I_tail / G sets it at every point at slow_cold (the parameter sets that the model bench wrote in the CI run at commit e9ea81f, extracted group, each band's loss at 2.2 to 2.7 GHz put through both bounds by a one-off script outside the project). On the first drawing the bound set it at some band codes and tune voltages at tt and slow (CI run at commit af45ec4).
 
