@@ -515,4 +515,4 @@ The range from the top band at 0.2 V to the bottom band at 1.0 V grows with the 
      - -114.4
      - -114.2
 
-The before column gives the coverage bench with the pin held for the margins, and the CI run of 139e66b for the other rows. Fixed capacitors of 11.13 um then balanced the two passive crossings, and the wiring script's capacitance estimate took the new bank and fixed capacitors, which gave 4.49 and 4.78 pH and 0.0528 and 0.0631 ohm of series tank line at band 111. make crossings on that circuit met every row (doc/crossings.rst). The larger steps take about 3.6 MHz from each overlap of adjacent bands, and KVCO at band 000 rises with the band's frequency, as f cubed.
+The before column gives the coverage bench with the pin held for the margins, and the CI run of 139e66b for the other rows. Fixed capacitors of 11.13 um then balanced the two passive crossings, and the wiring script's capacitance estimate took the new bank and fixed capacitors, which gave 4.49 and 4.78 pH and 0.0528 and 0.0631 ohm of series tank line at band 111. make crossings on that circuit met every row (doc/crossings.rst), and the CI run of commit a1bf21f met every row at the five corners, with a coverage margin of 8.4 MHz at slow, under the aim of 10 MHz that signoff/pending keeps. The larger steps take about 3.6 MHz from each overlap of adjacent bands, and KVCO at band 000 rises with the band's frequency, as f cubed.
