@@ -223,6 +223,12 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - 0.31
      - %
      - model
+   * - Overlap of adjacent bands, tune pin held
+     - 13.0
+     - 22.2
+     - 30.3
+     - MHz
+     - coverage
    * - Overlap of adjacent bands, model
      - 16.6
      - 24.0
@@ -285,7 +291,7 @@ Integration notes
 -----------------
 
 - The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a bare 10 kOhm line lets the pin follow it, which raises the frequency. The loop filter's last capacitor should sit next to the macro.
-- The band code is the only selection, and must be set while the loop is open. Adjacent bands overlap by at least 19.4 MHz over 0.2 to 1.0 V (model bench, slow, CI run at commit 139e66b).
+- The band code is the only selection, and must be set while the loop is open. With the tune pin held, adjacent bands overlap by at least 13.0 MHz over 0.2 to 1.0 V, the least being bands 110 and 111 at slow (band edges of the coverage bench, extracted group, CI run at commit a1bf21f). The model's overlap in the table is the model's and no bound on the macro, because the model is held to the transistors only within 0.5% of frequency, about 11 MHz at the lowest bands.
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
 - The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.5 and 4.8 pH and 0.053 and 0.063 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
 - lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. R38 was met at a passive crossing once the tune pin was held. All are entered with what was done with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. R38 was met at a passive crossing once the tune pin was held, and R39 in the datasheet. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - high
      - Bank units 7.89 um, switches 31.4 um, fixed capacitors 11.13 um. The coverage bench holds the pin.
      - coverage rows, make crossings
+   * - R39
+     - Datasheet: a bare 10 kOhm tune line lowers the frequency 0.3%, bands overlap at least 19.4 MHz. Transistors: it raises 0.9%, 15.5 MHz.
+     - medium
+     - Sign corrected, figure dropped. Overlap from transistors, pin held.
+     - datasheet, model chapter, model deck
