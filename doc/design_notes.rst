@@ -483,7 +483,7 @@ The power-down bench stopped at 7.75 ns at slow_cold and 1.32 V with a time step
 Coverage with the tune pin held
 -------------------------------
 
-The coverage bench drove vtune through the 10 kOhm source alone. The varactors draw a common current at twice the oscillation frequency from vtune, and the bare line let the pin follow it with about 200 mVpp, which raised every band edge. In use the loop filter's last capacitor holds the pin, so the bench now has 20 pF of cap_cmim there. With the pin held, band 000 at 0.2 V reached only 2.4787 GHz with fast transistors and slow passives, a coverage margin of -21.3 MHz, and the lowest band stopped at 2.3543 GHz with slow transistors and fast passives, 5.7 MHz inside (coverage bench, extracted, signoff sim of records/crossings.toml at all seven corners on the circuits of commit 3a1ffef). The five sign-off corners kept 10.6 to 16.3 MHz. The two crossings need about 15 MHz more range than the bands had, so a shift of the fixed capacitance alone could not mend both.
+The coverage bench drove vtune through the 10 kOhm source alone. The varactors draw a common current at twice the oscillation frequency from vtune, and the bare line let the pin follow it, which raised every band edge: with fast transistors and slow passives band 000 at 0.2 V ran at 2.502 GHz on the bare line (make crossings of 2026-12-25) and at 2.4787 GHz with the pin held, 0.9% lower. In use the loop filter's last capacitor holds the pin, so the bench now has 20 pF of cap_cmim there. With the pin held, band 000 at 0.2 V reached only 2.4787 GHz with fast transistors and slow passives, a coverage margin of -21.3 MHz, and the lowest band stopped at 2.3543 GHz with slow transistors and fast passives, 5.7 MHz inside (coverage bench, extracted, signoff sim of records/crossings.toml at all seven corners on the circuits of commit 3a1ffef). The five sign-off corners kept 10.6 to 16.3 MHz, and the least overlap of adjacent bands was 15.7 MHz (bands 110 and 111 at slow). The two crossings need about 15 MHz more range than the bands had, so a shift of the fixed capacitance alone could not mend both.
 
 The range from the top band at 0.2 V to the bottom band at 1.0 V grows with the switched capacitance against the fixed. The bank's unit capacitors went from 7.56 to 7.89 um (8.9% more area), each switch from 28.8 to 31.4 um so that the on-branch keeps its RC and its Q, and the fixed capacitors from 11.53 to 11.12 um to re-centre the bands. The varactor was left as it stood, because more of it raises KVCO at fast_cold band 000 and the tune source's phase-noise term with it. That first attempt met the row, with the tank wiring's series L and R of the previous layout still in the top level (signoff sim of the coverage bench at four corners, the band bench at fast_cold band 000, the start-up bench at five corners with eight samples and the phase_noise bench at fast band 000, extracted):
 

@@ -218,7 +218,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - Bank units 7.89 um, switches 31.4 um, fixed capacitors 11.13 um. The coverage bench holds the pin.
      - coverage rows, make crossings
    * - R39
-     - Datasheet: a bare 10 kOhm tune line lowers the frequency 0.3%, bands overlap at least 19.4 MHz. Transistors: it raises 0.9%, 15.5 MHz.
+     - Datasheet: a bare 10 kOhm tune line lowers frequency 0.3%, bands overlap at least 19.4 MHz (model). Transistors: +0.9%, 15.7 MHz.
      - medium
-     - Sign corrected, figure dropped. Overlap from transistors, pin held.
-     - datasheet, model chapter, model deck
+     - Sign corrected, figure dropped, overlap from transistors.
+     - coverage bench with pin held, against make crossings
