@@ -7,9 +7,9 @@ xbuf vdd vss ibuf tankp tankn lop lon jamtank_buffer
 
 * tank wiring per side, coil pin to the group's elements, which extraction leaves out: the equivalent
 * series inductance and resistance that scripts/tank_wiring.py gives for the built layout at band 111
-lwirep coilp wirep 4.49p
-rwirep wirep tankp 0.0528
-lwiren coiln wiren 4.78p
+lwirep coilp wirep 4.64p
+rwirep wirep tankp 0.0529
+lwiren coiln wiren 4.93p
 rwiren wiren tankn 0.0631
 
 * coil and buffer feeds

@@ -3,14 +3,14 @@
 * one lsb branch: mim, switch, mim, with its bias resistors
 .subckt jamtank_bank_unit tankp tankn gate bias vss
 
-* 7.89 um, so that seven steps and the varactor span 2.36 to 2.50 GHz at both crossings of transistors
-* against passives
-xcp tankp drain cap_cmim w=7.89u l=7.89u
-xcn tankn source cap_cmim w=7.89u l=7.89u
+* 8.04 um, so that seven steps and the varactor span 2.36 to 2.50 GHz at every crossing of transistors
+* against passives over supply and temperature, with mismatch
+xcp tankp drain cap_cmim w=8.04u l=8.04u
+xcn tankn source cap_cmim w=8.04u l=8.04u
 
 * scaled with its caps, so that the on-branch keeps the rc, and the q, of the 24u switch with 6.9 um caps,
 * above 40 at the lowest band
-xsw drain gate source vss sg13_lv_nmos w=31.4u l=0.13u ng=8 rfmode=1
+xsw drain gate source vss sg13_lv_nmos w=32.64u l=0.13u ng=8 rfmode=1
 
 * rhigh, about 100k from each plate to its bias, where rppd gave 20k in the same room; with the narrower
 * pair the bank's loss at band 000 fell from 0.092 to 0.027 mS (doc/phase_noise_budget.rst, fast)

@@ -6,11 +6,11 @@ xcore vdd tail tankp tankn jamtank_core
 xbank vdd vss bias_en b0 b1 b2 tankp tankn jamtank_bank
 xvar vdd vss ivar settle vtune tankp tankn jamtank_varactor
 
-* fixed tank capacitance, two halves of opposite plates so that both tank lines see the same; 11.13 um
-* (375 fF across the tank) centres the bands between the crossings of fast transistors with slow passives
+* fixed tank capacitance, two halves of opposite plates so that both tank lines see the same; 11.05 um
+* (370 fF across the tank) centres the bands between the crossings of fast transistors with slow passives
 * and slow transistors with fast passives (doc/design_notes.rst)
-xcfixp tankp tankn cap_cmim w=11.13u l=11.13u
-xcfixn tankn tankp cap_cmim w=11.13u l=11.13u
+xcfixp tankp tankn cap_cmim w=11.05u l=11.05u
+xcfixn tankn tankp cap_cmim w=11.05u l=11.05u
 
 * the tank wiring's capacitance comes from extraction of the drawn layout (layout/jamtank_oscillator.tcl);
 * its series R and L from scripts/tank_wiring.py, in the top level
