@@ -66,9 +66,9 @@ crossings: rtl extract
 	  --out build/crossings/slow_cold_high_supply | tee build/crossings/slow_cold_high_supply.log
 	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner fast_slow_passives,slow_fast_passives \
 	  --samples 0 --out build/crossings/passives | tee build/crossings/passives.log
-	signoff sim records/crossings.toml band_edge --corner slow_fast_passives --at band=7 --at tune=1.0 \
+	signoff sim records/crossings.toml lowest_edge --corner slow_fast_passives --at band=7 --at tune=1.0 \
 	  --at vdd=1.08 --at temp=-20 --samples 8 --out build/crossings/lowest_edge | tee build/crossings/lowest_edge.log
-	signoff sim records/crossings.toml band_edge --corner fast_slow_passives --at band=0 --at tune=0.2 \
+	signoff sim records/crossings.toml highest_edge --corner fast_slow_passives --at band=0 --at tune=0.2 \
 	  --at vdd=1.32 --at temp=85 --samples 8 --out build/crossings/highest_edge | tee build/crossings/highest_edge.log
 
 band-fine: extract

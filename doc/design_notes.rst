@@ -216,9 +216,9 @@ Each attempt below is on the new drawing's merged extraction with the wiring est
 5. Fixed capacitors of 11.0 um. KVCO 41.4 to 108.7 MHz/V, coverage margin 9.1 at slow (2.201 to 2.517 GHz), -25.4 with fast transistors and slow passives (2.176 to 2.475 GHz) and 12.8 with slow transistors and fast passives (2.335 to 2.632 GHz). The larger fixed capacitance took range as well: about 300 MHz, where the crossings need 298.
 6. Fixed capacitors of 10.6 um, the sizes that stand. KVCO 43.1 to 113.3 MHz/V at fast_cold, coverage margin 8.9 at slow (2.227 to 2.555 GHz), 8.7 with fast transistors and slow passives (2.200 to 2.510 GHz) and 0.4 with slow transistors and fast passives (2.360 to 2.668 GHz).
 
-Coverage now holds at all four crossings, and KVCO stays under the aim of 115 MHz/V. The aim of 10 MHz of coverage margin at slow is missed by 1.1 MHz: the margin there is set by the overlap of adjacent bands, and more overlap needs more varactor, which KVCO at fast_cold band 000 does not leave room for, or smaller steps, which the crossings' range does not leave room for.
+Coverage then held at all four crossings, and KVCO stayed under the aim of 115 MHz/V. The aim of 10 MHz of coverage margin at slow was missed by 1.1 MHz: the margin there is set by the overlap of adjacent bands, and more overlap needs more varactor, which KVCO at fast_cold band 000 does not leave room for, or smaller steps, which the crossings' range does not leave room for.
 
-`make crossings` on the drawing that stands, with the varactor's vtune straps below, met coverage at all four crossings too; doc/crossings.rst holds its figures.
+`make crossings` on that drawing, with the varactor's vtune straps below, met coverage at all four crossings too.
 
 The varactor's vtune return
 ---------------------------
@@ -515,4 +515,41 @@ The range from the top band at 0.2 V to the bottom band at 1.0 V grows with the 
      - -114.4
      - -114.2
 
-The before column gives the coverage bench with the pin held for the margins, and the CI run of 139e66b for the other rows. Fixed capacitors of 11.13 um then balanced the two passive crossings, and the wiring script's capacitance estimate took the new bank and fixed capacitors, which gave 4.49 and 4.78 pH and 0.0528 and 0.0631 ohm of series tank line at band 111. make crossings on that circuit met every row (doc/crossings.rst), and the CI run of commit a1bf21f met every row at the five corners, with a coverage margin of 8.4 MHz at slow, under the aim of 10 MHz that signoff/pending keeps. The larger steps take about 3.6 MHz from each overlap of adjacent bands, and KVCO at band 000 rises with the band's frequency, as f cubed.
+The before column gives the coverage bench with the pin held for the margins, and the CI run of 139e66b for the other rows. Fixed capacitors of 11.13 um then balanced the two passive crossings, and the wiring script's capacitance estimate took the new bank and fixed capacitors, which gave 4.49 and 4.78 pH and 0.0528 and 0.0631 ohm of series tank line at band 111. make crossings on that circuit met every row at the four crossings it then ran, and the CI run of commit a1bf21f met every row at the five corners, with a coverage margin of 8.4 MHz at slow, under the aim of 10 MHz that signoff/pending keeps. The larger steps take about 3.6 MHz from each overlap of adjacent bands, and KVCO at band 000 rises with the band's frequency, as f cubed.
+
+Coverage at the cold passive crossing with mismatch
+---------------------------------------------------
+
+The band plan above was centred between the two passive crossings at 85 C, and no run took the band edges with mismatch. With slow transistors, fast passives, 1.08 V and -20 C, band 111 at 1.0 V ran at 2.3598 GHz, a coverage margin of 0.23 MHz, and with eight fixed-seed mismatch samples at 2.3576 to 2.3617 GHz, five of them above 2.36 GHz. Band 000 at 0.2 V with fast transistors, slow passives, 1.32 V and 85 C ran at 2.5051 GHz, and at 2.5016 GHz at its lowest sample. Cooling from 85 to -20 C raises band 111 by about 5 MHz with slow transistors and fast passives (coverage bench at both passive crossings at 1.08 and 1.32 V and -20 and 85 C, band edge bench (benches/band_edge.sp) of records/crossings.toml with eight samples, extracted, tune pin held, circuits of commit be2c854). The two worst samples left the plan about 0.1 MHz short of the range, so a shift of the fixed capacitance alone could not mend it.
+
+The range grows with the bank's switched capacitance. Each attempt scales the switch with its capacitors so that the on-branch keeps its RC, and leaves the varactor as it stands, because more of it raises KVCO at fast_cold band 000. The tank's two fixed capacitors hold 740 to 750 fF per side together, where the estimates for attempts 1 and 3 took one of them, so their fixed-capacitor steps moved the bands about twice as far as planned. The figures are band 111 at 1.0 V at the cold crossing and band 000 at 0.2 V at the hot one, extracted, tune pin held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bank unit, switch, fixed capacitor (um)
+     - Lowest band, bottom edge (GHz)
+     - Highest band, top edge (GHz)
+   * - Before
+     - 7.89, 31.4, 11.13
+     - 2.3598; 2.3576 to 2.3617
+     - 2.5051; 2.5016 to 2.5080
+   * - 1
+     - 7.98, 32.16, 11.05
+     - 2.3558 to 2.3588
+     - 2.5072 to 2.5111
+   * - 2
+     - 7.98, 32.16, 11.13
+     - 2.3527; 2.3502 to 2.3564
+     - 2.5022; 2.4984 to 2.5077
+   * - 3
+     - 8.04, 32.64, 10.98
+     - 2.3573
+     - 2.5139
+   * - 4, which stands
+     - 8.04, 32.64, 11.05
+     - 2.3529; 2.3510 to 2.3557
+     - 2.5076; 2.5047 to 2.5118
+
+A single figure is the run without mismatch, and a range the eight samples. Attempt 1 met both ends with 1.2 and 7.2 MHz to spare, off centre. Attempt 2 missed at the top by 1.6 MHz at one sample. Attempt 3 moved both ends up more than the estimate and was not run with mismatch. The spread of the eight samples differed from one extraction to the next, from 3.9 to 9.3 MHz at the top edge, so attempt 4 keeps about 7 MHz at each end without mismatch and 4.3 and 4.7 MHz at the worst samples. On attempt 4 the coverage margin is at least 7.09 MHz at both passive crossings over both supplies and both temperatures (7.09 with slow transistors and fast passives at 1.08 V and -20 C, 7.56 with fast transistors and slow passives at 1.32 V and 85 C), and 7.58 to 15.33 MHz at the five corners. The larger steps take about 1.6 MHz from the overlap of bands 011 and 100 at slow, which sets the coverage margin there: it falls from 8.39 MHz (the coverage bench on the circuits of be2c854, run again) to 7.58 MHz, 9.7% of that listed miss. KVCO at fast_cold band 000 rises from 111.0 to 111.4 MHz/V (band bench), the start-up margin at slow is 2.376 and 2.349 at its worst sample (was 2.386 and 2.371), phase noise at fast band 000 is -114.16 dBc/Hz at its worst tune point (was -114.18), and power-down at fast 0.307 uA (was 0.306), each by signoff sim of signoff/jamtank.toml on attempt 4, extracted.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. R38 was met at a passive crossing once the tune pin was held, and R39 in the datasheet. All are entered with what was done with them.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, with no simulation. Each finding below was checked against the plan and the kit's model files before the plan was changed. A second reading of the plan gave the cases C1 to C3. The first cut on transistors was then read as netlists, benches and waveforms, and the change that answers its phase noise was given to one more reviewer, which gave R11 to R19. A review of the drawn group and of the revised plan gave R20 to R31, and a review of the second drawing gave R32 to R37. R38 was met at a passive crossing once the tune pin was held, R39 in the datasheet, and R40 at the cold passive crossing with mismatch. All are entered with what was done with them.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +215,15 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R38
      - Pin held by 20 pF behind 10 kOhm, ff transistors, wcs passives: band 000 reaches 2.479 GHz, margin -21 MHz.
      - high
-     - Bank units 7.89 um, switches 31.4 um, fixed capacitors 11.13 um. The coverage bench holds the pin.
+     - Larger bank units and switches, fixed capacitors re-centred (design notes). The coverage bench holds the pin.
      - coverage rows, make crossings
    * - R39
      - Datasheet: a bare 10 kOhm tune line lowers frequency 0.3%, bands overlap at least 19.4 MHz (model). Transistors: +0.9%, 15.7 MHz.
      - medium
      - Sign corrected, figure dropped, overlap from transistors.
      - coverage bench with pin held, against make crossings
+   * - R40
+     - ss, bcs, 1.08 V, -20 C: band 111 at 1.0 V reaches 2.3598 GHz, and five of eight mismatch samples exceed 2.36 GHz.
+     - low
+     - Bank units 8.04 um, switches 32.64 um, fixed capacitors 11.05 um.
+     - records/crossings.toml rows, make crossings

@@ -132,11 +132,11 @@ Each varactor gate node's extracted capacitance to every other net, p side again
 
 The first drawing is the layout script of commit af45ec4, extracted again on 2026-12-25 with that commit's make extract; the second is the extraction of the CI run at commit e9ea81f. On the first drawing the n nodes held 3.2 to 7.7 fF more than the p nodes; on the second the two sides differ by at most 0.07 fF.
 
-`make rc-check` (doc/rc_check_table.rst, run of 2026-12-26 on the circuits of commit 0b5831f) gives a start-up margin of 2.54 at slow on the sign-off's resistance extraction, 2.55 on the capacitance extraction and 2.51 with the wiring estimate's resistance added, all on single fingers. The tank loss that the estimate adds (0.033 to 0.036 mS) and the loss that the extraction adds (0.014 to 0.072 mS) differ by -54 to +151%, against the 25% that the plan asks, but both are small beside the group's loss of 2.08 to 2.31 mS, and they differ by at most 1.9% of it. The wiring script is not mended in this revision: the extraction also holds the bank switches' drain and source wiring, which the script does not model, its resistance is the kit's sheet resistance at DC where the script's is at 2.4 GHz, and the difference of two runs moves with the two extractions' capacitance. signoff/pending lists it (rc-check).
+`make rc-check` (doc/rc_check_table.rst, run of 2026-12-26 on the circuits of commit 52c7206) gives a start-up margin of 2.53 at slow on the sign-off's resistance extraction, 2.53 on the capacitance extraction and 2.49 with the wiring estimate's resistance added, all on single fingers. The tank loss that the estimate adds (0.033 to 0.037 mS) and the loss that the extraction adds (0.015 to 0.073 mS) differ by -55 to +124%, against the 25% that the plan asks, but both are small beside the group's loss of 2.09 to 2.33 mS, and they differ by at most 1.9% of it. The wiring script is not mended in this revision: the extraction also holds the bank switches' drain and source wiring, which the script does not model, its resistance is the kit's sheet resistance at DC where the script's is at 2.4 GHz, and the difference of two runs moves with the two extractions' capacitance. signoff/pending lists it (rc-check).
 
-`make crossings` (doc/crossings.rst, run of 2026-12-26 on the circuits of commit 0b5831f, extracted) meets every row it runs at the four crossing corners, and records/crossings.toml holds the coverage row at both passive crossings. With the tune pin held, the coverage margin is 13.3 MHz at fast and 1.08 V, 9.6 at slow_cold and 1.32 V, 5.1 with fast transistors and slow passives and 5.5 with slow transistors and fast passives, KVCO stays within 37.2 to 111.4 MHz/V there, and the largest terminal-pair voltage is 1.47 V.
+`make crossings` (doc/crossings.rst, run of 2026-12-26 on the circuits of commit 52c7206, extracted) meets every row it runs at the four crossing corners, and records/crossings.toml holds the coverage row at both passive crossings over 1.08 to 1.32 V and -20 to 85 C and the band plan's two ends with eight fixed-seed mismatch samples. With the tune pin held, the coverage margin is 13.6 MHz at fast and 1.08 V, 8.8 at slow_cold and 1.32 V, and at least 7.1 at the passive crossings (slow transistors, fast passives, 1.08 V, -20 C). Band 111 at 1.0 V there stays at or below 2.3557 GHz over the eight samples, and band 000 at 0.2 V with fast transistors, slow passives, 1.32 V and 85 C at or above 2.5047 GHz. KVCO stays within 37.7 to 112.2 MHz/V at the crossings, and the largest terminal-pair voltage is 1.47 V.
 
-`make pn-budget` (doc/phase_noise_budget.rst, run of 2026-12-26 on the circuits of commit 0b5831f, extracted) splits the tank's loss by block and its noise by source at each corner's worst phase-noise point. At fast, band 000 and 0.6 V, the tank loses 1.979 mS at the carrier with the tail off, 68.0% of it in the coil and 23.6% in the varactor segments, and the pair makes 88% of the noise power across the tank.
+`make pn-budget` (doc/phase_noise_budget.rst, run of 2026-12-26 on the circuits of commit 52c7206, extracted) splits the tank's loss by block and its noise by source at each corner's worst phase-noise point. At fast, band 000 and 0.6 V, the tank loses 1.978 mS at the carrier with the tail off, 67.9% of it in the coil and 23.6% in the varactor segments, and the pair makes 88% of the noise power across the tank.
 
 ### Planted faults
 
@@ -170,6 +170,7 @@ The macro's runs simulate build/extracted/jamtank_oscillator_merged.spice, which
 |---|---|---|
 | transient | benches/transient.sp | lo_vpp, freq_ghz, tank_vpp, from power-up at tt |
 | coverage | benches/coverage.sp, scripts/coverage.py | margin_mhz, f_low_ghz, f_high_ghz |
+| lowest_edge, highest_edge | benches/band_edge.sp, in records/crossings.toml (make crossings) | edge_ghz, one band code at one tune voltage with the pin held |
 | band | benches/band.sp, scripts/kvco.py | kvco_min, kvco_max, tank_vpp_min, lo_vpp_min, stress_v (and its worst by group), load_tail_margin_mv |
 | startup | benches/startup.sp | margin, fres_ghz, band_step_ratio, tail_current_error_pct, tap_hi_v, tap_mid_v, buffer_ma |
 | wakeup | benches/wakeup.sp, scripts/wakeup.py | ready_ns, amplitude_error_pct, tail_current_error_pct |
@@ -215,7 +216,7 @@ The whole of .ci/run took 36.6 minutes (02:31 to 03:07 UTC), within the 45 minut
 make              # co-simulation model of the sequencer, the typical transient and the layout
 make test         # measurement tests, then signoff run on every configuration in signoff/
 make layout-png   # doc/jamtank_oscillator_layout.png from the built layout
-make crossings    # startup, supply, powerdown, coverage and band at the crossing corners, not in CI
+make crossings    # startup, supply, powerdown, coverage and band at the crossing corners, and the band plan's ends with mismatch, not in CI
 make band-fine    # the band bench on a 25 mV grid at band 000 and fast_cold, not in CI
 make band-map     # the model's band map on a 10 mV grid at every corner, not in CI
 make rc-check     # the group's start-up row on capacitance, with the wiring estimate and on a resistance extraction, not in CI (doc/rc_check_table.rst)
