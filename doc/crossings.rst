@@ -167,7 +167,7 @@ The specification's ranges allow corners that the sign-off's five do not reach: 
      - 2.181
      - 2.339
 
-Every row is met at all four crossings. The powerdown_current_stretch row of 0.2 uA is missed with fast transistors at 85 C, 0.28 and 0.31 uA, as at the fast corner, and stretch rows gate nothing. The largest terminal-pair voltage is varactor segment 0's gate against vtune in band 000, 1.47 V at slow_cold and 1.32 V.
+Every row but the power-down stretch is met at all four crossings. The powerdown_current_stretch row of 0.2 uA is missed with fast transistors at 85 C, 0.28 and 0.31 uA, as at the fast corner, and stretch rows gate nothing. The largest terminal-pair voltage is varactor segment 0's gate against vtune in band 000, 1.47 V at slow_cold and 1.32 V.
 
 The coverage margin at the passive crossings over the supply and temperature ranges (MHz, coverage_margin_passive_crossings, coverage bench, with the band plan's lowest and highest frequency):
 
