@@ -2,8 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jamtank_sequencer_cosim.vvp
 
-.PHONY: all rtl transient layout layout-png extract test unit signoff clean crossings band-fine model-params band-map \
-  rc-check pn-budget
+.PHONY: all rtl transient layout layout-png wide-spacing extract test unit signoff clean crossings band-fine \
+  model-params band-map rc-check pn-budget
 
 all: rtl layout transient
 
@@ -33,6 +33,10 @@ build/layout/jamtank_oscillator.gds: layout/jamtank_oscillator.tcl scripts/gds_r
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/jamtank_oscillator.gds doc/jamtank_oscillator_layout.png
 
+# the kit's deck misses a gap between two wide lines, so these rules are measured here as well
+wide-spacing: layout
+	$(PYTHON_KLAYOUT) scripts/wide_spacing.py build/layout/jamtank_oscillator.gds jamtank_oscillator
+
 transient: rtl extract
 	signoff sim signoff/jamtank.toml transient --corner tt
 
@@ -48,7 +52,7 @@ signoff: rtl extract
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit wide-spacing signoff
 
 clean:
 	rm -rf build

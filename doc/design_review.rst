@@ -75,8 +75,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - C3
      - LU.b and the wide-line spacing rules are measured only by the stock DRC, which might not apply them.
      - medium
-     - Not taken. The sign-off's DRC runs the kit's LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR on the drawn layout, and the project writes no check that the sign-off makes. The planted tie fault shows that LU.b is applied.
-     - drc of signoff/jamtank_oscillator.toml and its fault no_bank_tie_strip
+     - Taken for the wide-line rules. The kit's deck, which the sign-off's DRC runs, does not report a gap between two lines that are both wide, so scripts/wide_spacing.py measures M1.e, M1.f, Mn.e, Mn.f and TM2.bR on the built group as well. LU.b stays with the sign-off's DRC, where the planted tie fault shows that it is applied.
+     - make wide-spacing in CI and tests/test_wide_spacing.py, drc of signoff/jamtank_oscillator.toml and its fault no_bank_tie_strip
    * - R11
      - Band 000 at fast_cold in the first cut: the tail and gate-bias terms, both the 50 uA reference times the mirror ratio of 60, give -94.7 dBc/Hz against -112.
      - high
@@ -115,8 +115,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R18
      - The specification asks for an own script that measures LU.b and the wide-line spacing.
      - high
-     - Not taken. The sign-off's DRC runs the kit's LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR on every drawn layout, and the project writes no check that the sign-off makes. The script is not written, and signoff/pending says so.
-     - drc of signoff/jamtank_oscillator.toml and its fault no_bank_tie_strip
+     - Taken for the wide-line spacing, which scripts/wide_spacing.py measures because the kit's deck misses a gap between two wide lines (C3). The LU.b part is not written, because the sign-off's DRC runs the kit's LU.b, and signoff/pending says so.
+     - make wide-spacing in CI, drc of signoff/jamtank_oscillator.toml and its fault no_bank_tie_strip
    * - R19
      - The first cut's 600/0.3 um tail gives 60 pA/rtHz at 1 MHz, mostly flicker, which fills the tail budget alone.
      - high

@@ -341,7 +341,7 @@ foreach {u bit} $UNITS {
   }
   # gate at both ends
   set xb [dict get $BLINE b$bit]
-  foreach {y1 y2} [list [expr {$by - 0.4}] [expr {$by + 0.295}] $bgt0 [expr {$bgt0 + 0.7}]] {
+  foreach {y1 y2} [list [expr {$by - 0.4}] [expr {$by + 0.27}] [expr {$bgt0 + 0.025}] [expr {$bgt0 + 0.7}]] {
     rect metal3 [expr {$xb - 0.3}] $y1 [expr {$sn + 0.1}] $y2
     rect via3 [expr {$xb - 0.14}] [expr {$y1 + 0.06}] [expr {$xb + 0.14}] [expr {$y2 - 0.06}]
   }

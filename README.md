@@ -150,11 +150,11 @@ Two more cases run only with `signoff run --release`, because the sign-off gives
 
 - rc-check, the 25% agreement of the wiring estimate with the resistance extraction (above);
 - coverage-margin-aim, 7.6 MHz at slow against an aim of 10;
-- tank-wiring and extraction-rfmode, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; and the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not;
+- tank-wiring, extraction-rfmode and wide-line-spacing, which start with 'tool:': the sign-off's extraction holds no inductance and the macro's runs no wiring resistance, so the script's figures stand in; the sign-off's extracted netlist gives the bank's six bias switches an rfmode that the schematic has not; and the kit's deck that the sign-off's DRC runs does not report a gap between two wide lines, so scripts/wide_spacing.py measures the wide-line spacing (Verification, below);
 - jamtank_macro, the whole macro drawn with its LEF, which the next revision draws;
 - fault-cases-at-release, the two planted cases above that CI does not run;
 - layout-script-length, the layout script's 960 lines against the few hundred asked (below);
-- layout-rule-script, the own script for LU.b and the wide-line spacing, which is not written because the sign-off's DRC runs those rules.
+- layout-rule-script, the own script's LU.b part, which is not written because the sign-off's DRC runs the kit's LU.b.
 
 layout/jamtank_oscillator.tcl is a hand floorplan with explicit placements, wires and via arrays, and no router or second table of sizes, but at 960 lines it is not the short script of a few hundred lines that the plan asks for.
 
@@ -187,6 +187,8 @@ Every transient but the power-down bench's carries a fixed-sequence trrandom noi
 
 Nets inside the drawn group carry their extracted names in the decks (xdut.xosc.xvar_gate0p, not xdut.xosc.xvar.gate0p), so the stress and noise probes work on the extracted netlist, which is what the sign-off simulates. The device stress row probes the core pair, the LSB branch, the six varactor gate nodes against vtune and the buffer followers' gates against vdd, vss and their sources. Only the LSB branch is unique enough to keep its net names after extraction, and the six other branches are copies of it. The start-up bench also prints the varactor tap voltages, the buffer's current and the tail's current at the balanced point, where the tail node is highest, and an own row holds the tail's current within 5% of 15.2 times the reference, which a tail out of saturation would miss.
 
+The kit's deck, which the sign-off's DRC runs, takes the spaces beside wide lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) as a shielded separation of a layer from its own wide part, and does not report a gap between two lines that are both wide. `make wide-spacing` measures the same rules unshielded on the built group with scripts/wide_spacing.py, and make test runs it before the sign-off. It prints the count for each rule and fails on any.
+
 The measurement scripts in scripts/ are product code with their own tests in tests/.
 
 ## Run time
@@ -214,7 +216,7 @@ The whole of .ci/run took 34.4 minutes (07:48 to 08:22 UTC), within the 45 minut
 
 ```
 make              # co-simulation model of the sequencer, the typical transient and the layout
-make test         # measurement tests, then signoff run on every configuration in signoff/
+make test         # measurement tests, the built group's wide-line spacing, then signoff run on every configuration in signoff/
 make layout-png   # doc/jamtank_oscillator_layout.png from the built layout
 make crossings    # startup, supply, powerdown, coverage and band at the crossing corners, and the band plan's ends with mismatch, not in CI
 make band-fine    # the band bench on a 25 mV grid at band 000 and fast_cold, not in CI
