@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit 01314d0 (spec/values.csv of signoff/jamtank.toml), with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. Every row of the specification that the table holds is met. The band edges and the coverage margin are taken with the tune pin held by 20 pF behind the 10 kOhm source, as the integration notes ask.
+Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs), and Typ is tt. Every figure is from transistors with the oscillator group extracted, except the two model rows, which compare the model with those transistors. Every figure is from the CI run of .ci/run in a clean clone at commit 675004a (spec/values.csv of signoff/jamtank.toml), with the tank's transistors in the kit's RF mode and the tank wiring's series L and R in the top level. Every row of the specification that the table holds is met. The band edges and the coverage margin are taken with the tune pin held by 20 pF behind the 10 kOhm source, as the integration notes ask.
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,9 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - GHz
      - coverage
    * - Highest band edge, 0.2 to 1.0 V
-     - 2.554
+     - 2.555
      - 2.594
-     - 2.631
+     - 2.632
      - GHz
      - coverage
    * - Coverage margin inside 2.36 to 2.50 GHz
@@ -147,8 +147,8 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
      - coverage
    * - KVCO, every band, 0.2 to 1.0 V
      - 37.6
-     - 48.7 to 103.4
-     - 111.4
+     - 48.7 to 103.6
+     - 111.5
      - MHz/V
      - band
    * - Differential tank amplitude
@@ -184,13 +184,13 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
    * - Amplitude error from ready on
      - 
      - 0.66
-     - 1.60
+     - 1.61
      - %
      - wakeup
    * - Phase noise at 1 MHz, estimate
      - 
      - -114.9
-     - -114.2
+     - -114.1
      - dBc/Hz
      - phase_noise
    * - Supply current, tt
@@ -226,7 +226,7 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
    * - Overlap of adjacent bands, tune pin held
      - 11.5
      - 20.7
-     - 28.9
+     - 28.8
      - MHz
      - coverage
    * - Overlap of adjacent bands, model
@@ -238,11 +238,11 @@ Min and max are over the five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C,
 
 The specification's ranges also cross the passives against the transistors. With the tune pin held, the coverage margin there is at least 7.1 MHz over 1.08 to 1.32 V and -20 to 85 C, the least with ss transistors, bcs passives, 1.08 V and -20 C, where the lowest band stops at 2.3529 GHz. Over eight fixed-seed mismatch samples the lowest band at 1.0 V stays at or below 2.3557 GHz there, and the highest band at 0.2 V at or above 2.5047 GHz with ff transistors, wcs passives, 1.32 V and 85 C (make crossings of 2026-12-26 on the circuits of commit 52c7206, extracted group, doc/crossings.rst).
 
-Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit 01314d0):
+Frequency against vtune for every band at tt, slow and fast (extracted group, band bench, CI run at commit 675004a):
 
 .. image:: plots/tuning.png
 
-KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit 01314d0):
+KVCO against vtune at tt, with the lowest and highest values at slow and fast (extracted group, band bench, CI run at commit 675004a):
 
 .. image:: plots/kvco.png
 
@@ -268,21 +268,21 @@ Wake-up
      - 4 cycles after core_en
      - 437.5 ns
 
-A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit 01314d0), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.6% of its final value from ready on (worst corner, fast).
+A low en clears every output at once, with the clock stopped or running, and any low pulse on en that reaches the outputs restarts the whole count. The wakeup bench (CI run at commit 675004a), with the sequencer co-simulated through d_cosim and the oscillator group extracted, measures ready 420 ns after en and the tank amplitude within 1.6% of its final value from ready on (worst corner, fast).
 
 .. image:: plots/wakeup.png
 
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000, at vtune 0.2 V at tt, slow_cold and fast_cold and at 0.6 V at slow and fast, where KVCO peaks and the tune source's term rises. The terms of the worst point at tt and slow (extracted group, phase_noise bench, CI run at commit 01314d0):
+The phase noise at 1 MHz offset is an estimate from .noise of the running tank's operating points and a Leeson fit, because ngspice has no periodic noise analysis. The worst case is band 000, at vtune 0.2 V at tt, slow_cold and fast_cold and at 0.6 V at slow and fast, where KVCO peaks and the tune source's term rises. The terms of the worst point at tt and slow (extracted group, phase_noise bench, CI run at commit 675004a):
 
 .. image:: plots/phase_noise.png
 
 Band map
 --------
 
-The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 48 MHz at the top and 35 MHz at the bottom (at 0.2 V), and each band tunes over 55 to 76 MHz between 0.2 and 1.0 V (model, make band-map of 2026-12-26 on the circuits of commit 52c7206, extracted group). The model's KVCO on its 10 mV grid peaks at 128.1 MHz/V at fast_cold band 000, where the transistors give 112.1 MHz/V on a 25 mV grid (doc/band_fine.rst) and 111.4 MHz/V on the band bench's 50 mV grid, so the map's KVCO figures are the model's and the table above holds the macro's.
+The band map of every corner on a 10 mV grid comes from the real-number model (`make band-map`, records/band_map.csv). Its table of band edges and KVCO is in doc/band_map_table.rst. At tt the bands step by 48 MHz at the top and 35 MHz at the bottom (at 0.2 V), and each band tunes over 55 to 76 MHz between 0.2 and 1.0 V (model, make band-map of 2026-12-26 on the circuits of commit 52c7206, extracted group). The model's KVCO on its 10 mV grid peaks at 128.1 MHz/V at fast_cold band 000, where the transistors give 112.1 MHz/V on a 25 mV grid (doc/band_fine.rst) and 111.5 MHz/V on the band bench's 50 mV grid, so the map's KVCO figures are the model's and the table above holds the macro's.
 
 Real-number model
 -----------------
@@ -293,7 +293,7 @@ Integration notes
 -----------------
 
 - The tune line must be held at low impedance at twice the oscillation frequency, close to the pin. The varactors draw a common current at 2f from vtune, and a bare 10 kOhm line lets the pin follow it, which raises the frequency. The loop filter's last capacitor should sit next to the macro.
-- The band code is the only selection, and must be set while the loop is open. With the tune pin held, adjacent bands overlap by at least 11.5 MHz over 0.2 to 1.0 V, the least being bands 110 and 111 at slow (band edges of the coverage bench, extracted group, CI run at commit 01314d0). The model's overlap in the table is the model's and no bound on the macro, because the model is held to the transistors only within 0.5% of frequency, about 11 MHz at the lowest bands.
+- The band code is the only selection, and must be set while the loop is open. With the tune pin held, adjacent bands overlap by at least 11.5 MHz over 0.2 to 1.0 V, the least being bands 110 and 111 at slow (band edges of the coverage bench, extracted group, CI run at commit 675004a). The model's overlap in the table is the model's and no bound on the macro, because the model is held to the transistors only within 0.5% of frequency, about 11 MHz at the lowest bands.
 - iref must be a sink of 275 uA. In power-down the macro opens the reference branch, so the sink draws nothing through the macro.
 - The coil connects to tankp and tankn on TopMetal2, at the core's end of the tank lines, with its centre tap on vss. The rows hold 4.6 and 4.9 pH and 0.053 and 0.063 ohm of tank line in series with each side (scripts/tank_wiring.py on the built layout), which a coil model should not count twice. The model and every row assume a coil of 4 nH differential with a Q of 10 at 2.4 GHz.
 - lop and lon are AC-coupled into the prescaler, whose inputs should be biased near vdd - 0.3 V.

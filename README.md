@@ -69,28 +69,28 @@ rtl/jamtank_model.sv computes f = 1 / (2 pi sqrt(L (C_fixed + C_core(A) + C_bank
 
 ## Results
 
-Figures are from the CI run of .ci/run in a clean clone on 2026-12-26 at commit 01314d0 (build/signoff/jamtank/report.json and spec/values.csv). Every row ran on the extracted oscillator group (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
+Figures are from the CI run of .ci/run in a clean clone on 2026-12-26 at commit 675004a (build/signoff/jamtank/report.json and spec/values.csv). Every row ran on the extracted oscillator group (below), with the tank's transistors in the kit's RF mode and the tank lines' series inductance and resistance from scripts/tank_wiring.py in the top level. The buffer, coil and bench parts are schematic, so the sign-off's own report calls the runs "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | Whole macro oscillates, LO swing (mVpp) | at least 250 | 728 | | | | | transient |
-| Coverage margin inside the bands, tune pin held (MHz) | at least 0 | 11.5 | 7.6 | 9.4 | 13.1 | 15.3 | coverage |
-| KVCO, lowest (MHz/V) | at least 25 | 48.7 | 47.6 | 46.8 | 37.6 | 43.8 | band |
-| KVCO, highest (MHz/V) | at most 125 | 103.4 | 96.3 | 103.3 | 106.3 | 111.4 | band |
+| Coverage margin inside the bands, tune pin held (MHz) | at least 0 | 11.5 | 7.6 | 9.4 | 13.0 | 15.3 | coverage |
+| KVCO, lowest (MHz/V) | at least 25 | 48.7 | 47.8 | 46.8 | 37.6 | 43.1 | band |
+| KVCO, highest (MHz/V) | at most 125 | 103.6 | 96.1 | 103.3 | 106.1 | 111.5 | band |
 | Tank amplitude, lowest (mVpp) | at least 400 | 2078 | 1903 | 1973 | 2121 | 2214 | band |
 | LO swing, lowest (mVpp) | at least 250 | 673 | 638 | 676 | 621 | 651 | band |
 | Start-up margin, band 111 at 1.0 V | at least 2 | 2.83 | 2.38 | 2.79 | 2.91 | 3.36 | startup |
 | Wake-up, enable to ready (ns) | at most 500 | 420.0 | 420.1 | 420.1 | 419.9 | 419.9 | wakeup |
-| Amplitude error from ready on (%) | at most 10 | 0.66 | 0.03 | 0.09 | 1.60 | 1.09 | wakeup |
+| Amplitude error from ready on (%) | at most 10 | 0.66 | 0.03 | 0.08 | 1.61 | 1.09 | wakeup |
 | Tail current error at ready (%) | at most 5 (own row) | 0.72 | 0.06 | 0.03 | 1.80 | 1.26 | wakeup |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | -114.9 | -114.8 | -115.5 | -114.2 | -114.9 | phase_noise |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -112 | -114.9 | -114.8 | -115.5 | -114.1 | -114.9 | phase_noise |
 | Supply current (mA) | at most 9 | 5.99 | | | | | supply |
-| Power-down current (uA) | at most 2 | 0.0063 | 0.018 | 0.0008 | 0.307 | 0.0081 | powerdown |
+| Power-down current (uA) | at most 2 | 0.0058 | 0.017 | 0.0003 | 0.306 | 0.0080 | powerdown |
 | Largest terminal-pair voltage of core, LSB switch, varactor gates and follower gates (V) | at most 1.5 (own row) | 1.45 | 1.44 | 1.44 | 1.45 | 1.46 | band |
 | Prescaler copy tail above its saturation voltage (mV) | at least 0 (own row) | 182 | 40 | 47 | 318 | 321 | band |
 | Tail current against 15.2 times the reference, balanced point (%) | within 5 (own row) | -1.5 | -2.5 | -2.9 | -1.4 | -1.0 | startup |
 | Smallest band step over the mean step, small-signal | at least 0.5 (own row) | 0.86 | 0.85 | 0.85 | 0.86 | 0.87 | startup |
-| Lowest band's small-signal resonance (GHz) | at most 2.36 (own row) | 2.255 | 2.204 | 2.198 | 2.315 | 2.305 | startup |
+| Lowest band's small-signal resonance (GHz) | at most 2.36 (own row) | 2.255 | 2.204 | 2.198 | 2.314 | 2.305 | startup |
 | Model frequency against transistors, worst of 9 points (%) | at most 0.5 | 0.12 | 0.17 | 0.17 | 0.31 | 0.26 | model |
 | Overlap of adjacent bands, model (MHz) | at least 0 (own row) | 22.5 | 15.2 | 17.9 | 26.8 | 29.8 | model |
 | Sequencer testbench failures | 0 | 0 | | | | | sequencer |
@@ -99,15 +99,15 @@ Figures are from the CI run of .ci/run in a clean clone on 2026-12-26 at commit 
 | Setup slack at slow and fast, 5% derate (ns) | at least 0 | 14.11 | | | | | flow |
 | Hold slack at slow and fast, 5% derate (ns) | at least 0 | 0.115 | | | | | flow |
 
-signoff/jamtank.toml ended SIGNOFF PASS: all 30 items met on the extracted group, and the four planted fault cases that CI runs caught. signoff/pending still lists what is not built or not met in the project's own aims (Open items, below). The phase noise meets -112 dBc/Hz at every corner and both bands, worst at fast band 000 and 0.6 V (-114.16 dBc/Hz), where the tank term is -117.3 and the tune source's term -119.2 at a local KVCO of 116.5 MHz/V. The tail runs at 15.2 times the 275 uA reference (4.05 mA at tt, 4.25 mA at fast), the pair has 12 fingers a half, the varactor's fingers are about 5 um wide, and the bank's bias resistors are rhigh; the attempts that led there are in doc/design_notes.rst (Phase noise from a budget), and doc/phase_noise_budget.rst splits each corner's worst point. The largest terminal-pair voltage is varactor segment 0's gate against vtune at 1.05 V in band 000 (1.46 V at fast_cold). The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (-114.16 dBc/Hz, and 0.31 uA at fast). Stretch rows gate nothing.
+signoff/jamtank.toml ended SIGNOFF PASS: all 30 items met on the extracted group, and the four planted fault cases that CI runs caught. signoff/pending still lists what is not built or not met in the project's own aims (Open items, below). The phase noise meets -112 dBc/Hz at every corner and both bands, worst at fast band 000 and 0.6 V (-114.15 dBc/Hz), where the tank term is -117.3 and the tune source's term -119.1 at a local KVCO of 116.6 MHz/V. The tail runs at 15.2 times the 275 uA reference (4.05 mA at tt, 4.25 mA at fast), the pair has 12 fingers a half, the varactor's fingers are about 5 um wide, and the bank's bias resistors are rhigh; the attempts that led there are in doc/design_notes.rst (Phase noise from a budget), and doc/phase_noise_budget.rst splits each corner's worst point. The largest terminal-pair voltage is varactor segment 0's gate against vtune at 1.05 V in band 000 (1.46 V at fast_cold). The stretch limits of -118 dBc/Hz and of 0.2 uA in power-down are missed (-114.15 dBc/Hz, and 0.31 uA at fast). Stretch rows gate nothing.
 
-With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.35 at slow and a worst supply current of 6.08 mA at tt. The coverage bench holds the tune pin with 20 pF behind the 10 kOhm source, as the loop filter's last capacitor does in use, and puts the bands at 2.260 to 2.594 GHz at tt, 2.208 to 2.554 GHz at slow and 2.315 to 2.631 GHz at fast_cold. Adjacent bands overlap by at least 11.5 MHz there (bands 110 and 111 at slow, from the same runs' band edges). The coverage margin at slow, 7.6 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. Coverage also holds at the passive crossings over 1.08 to 1.32 V and -20 to 85 C, and at the band plan's two ends with mismatch there (make crossings, below). The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench).
+With eight fixed-seed mismatch samples the same run gave a worst start-up margin of 2.35 at slow and a worst supply current of 6.08 mA at tt. The coverage bench holds the tune pin with 20 pF behind the 10 kOhm source, as the loop filter's last capacitor does in use, and puts the bands at 2.260 to 2.594 GHz at tt, 2.208 to 2.555 GHz at slow and 2.315 to 2.632 GHz at fast_cold. Adjacent bands overlap by at least 11.5 MHz there (bands 110 and 111 at slow, from the same runs' band edges). The coverage margin at slow, 7.6 MHz, misses this revision's aim of 10 MHz (the limit is 0), and signoff/pending lists that aim with its reason. Coverage also holds at the passive crossings over 1.08 to 1.32 V and -20 to 85 C, and at the band plan's two ends with mismatch there (make crossings, below). The lumped coil gives 4.11 nH, a Q of 10.0 at 2.4 GHz and a self-resonance at 14.5 GHz (coil bench).
 
 The model rows and the logic rows hold a single figure for the whole run where the table leaves corners empty: the sequencer's benches and the flow have no corners, and the flow times its own slow and fast corners. The flow placed the sequencer in 35.3 by 35.3 um with 64 cells, 21 of them filler, and its worst hold slack is between the two synchronizer flops at fast.
 
 ### The drawn group
 
-The drawn group is 496.4 by 198.9 um (98,758 um2 by the LVS figure of the same CI run), with 2.8 pF of extracted wiring capacitance in all, where the first drawing was 303.9 by 510.1 um with 3.6 pF (CI run at commit af45ec4). It grew from 450.0 by 191.1 um with the longer tail row of the previous revision, and by 2.4 um in height with the larger bank branches of this one. The core pair sits at the coil pins, and the fixed capacitors, the varactor segments and the bank branches follow along the two tank lines, each n half mirrored from its p half. Its own configuration, signoff/jamtank_oscillator.toml, ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.43 at slow, extracted, fingers merged, the group alone with the lumped coil) and its planted tie-strip fault.
+The drawn group is 496.4 by 198.9 um (98,758 um2 by the LVS figure of the same CI run), with 2.8 pF of extracted wiring capacitance in all, where the first drawing was 303.9 by 510.1 um with 3.6 pF (CI run at commit af45ec4). It grew from 450.0 by 191.1 um with the longer tail row of the previous revision, and by 2.4 um in height with the larger bank branches of this one. The core pair sits at the coil pins, and the fixed capacitors, the varactor segments and the bank branches follow along the two tank lines, each n half mirrored from its p half. Its own configuration, signoff/jamtank_oscillator.toml, ended SIGNOFF PASS: DRC, LVS, its start-up row at every corner (worst 2.43 at slow, extracted, fingers merged, the group alone with the lumped coil) and its planted tie-strip fault. In the same run make wide-spacing counted no gap beside a wide line below the kit's spaces of M1.e, M1.f, Mn.e, Mn.f and TM2.bR on the built group.
 
 The tank lines, by scripts/tank_wiring.py on the built layout of the same CI run (make extract), against the budgets of the revised plan:
 
@@ -140,7 +140,7 @@ The first drawing is the layout script of commit af45ec4, extracted again on 202
 
 ### Planted faults
 
-Four patches are planted, each on a copy. CI runs five cases, and all were caught in the CI run of commit 01314d0. The core pair with half its fingers moves every band up, and is caught by the lowest band's small-signal resonance (2.328 to 2.469 GHz at the five corners, over 2.36 at three of them) and by the start-up row with mismatch (1.853 to 1.875 at slow in the eight samples). The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the band step row (-2.08 to -2.01 against at least 0.5), because code 001 lands below code 010. ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
+Four patches are planted, each on a copy. CI runs five cases, and all were caught in the CI run of commit 675004a. The core pair with half its fingers moves every band up, and is caught by the lowest band's small-signal resonance (2.328 to 2.469 GHz at the five corners, over 2.36 at three of them) and by the start-up row with mismatch (1.853 to 1.875 at slow in the eight samples). The bank's LSB capacitor at four times its area, patched in the schematic and the layout and extracted again, is caught by the band step row (-2.08 to -2.01 against at least 0.5), because code 001 lands below code 010. ready counted from bias_en rather than from core_en is caught by the sequencer testbench (1152 failures). The substrate tie strip left out beside the bank switches is caught by the DRC of signoff/jamtank_oscillator.toml.
 
 Two more cases run only with `signoff run --release`, because the sign-off gives a fault case one core and each would run a long bench at five corners in turn: the half-finger core against the coverage row (-163.4 MHz at fast_cold in the CI run of commit 9c2d046, where that case took 16.3 of the run's 44.5 minutes) and the LSB fault against the model's band overlap (-126.8 MHz at slow in the CI run of commit e9ea81f). signoff/pending lists both (fault-cases-at-release).
 
@@ -193,24 +193,24 @@ The measurement scripts in scripts/ are product code with their own tests in tes
 
 ## Run time
 
-The times below are the wall time of each run in the CI run of 2026-12-26 at commit 01314d0, on an idle machine, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners.
+The times below are the wall time of each run in the CI run of 2026-12-26 at commit 675004a, on an idle machine, read from the file times of each run folder under build/signoff/jamtank/spec, on the extracted group with the tank's transistors in the kit's RF mode. Each run has one ngspice thread, and up to eight runs shared the 8 cores. The range is over the corners.
 
 | Bench | Runs at one corner | Wall time a run (s) |
 |---|---|---|
-| transient | 1, 360 ns from power-up, tt only | 184 |
-| coverage | 1, 16 points of 16 ns | 213 to 270 |
-| band | 8, one 162 ns transient of 19 points each | 127 to 211 |
-| startup | 1, ten .ac sweeps and two operating points, and 8 mismatch samples at slow | 2 to 3 |
-| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 415 to 571 |
-| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 158 to 279 |
-| supply | 1 at tt, and 8 mismatch samples | 14 to 15 |
-| powerdown | 1, two 200 ns transients | 7 to 8 |
+| transient | 1, 360 ns from power-up, tt only | 180 |
+| coverage | 1, 16 points of 16 ns | 268 to 323 |
+| band | 8, one 162 ns transient of 19 points each | 138 to 228 |
+| startup | 1, ten .ac sweeps and two operating points, and 8 mismatch samples at slow | 2 to 4 |
+| wakeup | 1, 600 ns with d_cosim and a 25 ns steady-state run | 503 to 682 |
+| phase_noise | 2, 15 transients of 15 ns, 15 .noise and 6 .ac runs each | 196 to 341 |
+| supply | 1 at tt, and 8 mismatch samples | 16 to 22 |
+| powerdown | 1, two 200 ns transients | 8 |
 | coil | 1, .ac, tt only | under 1 |
-| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 249 to 301 |
+| model | 1, 27 .ac, 72 drive transients of 6.5 ns, 3 band transients of 34 ns, Icarus | 293 to 385 |
 | sequencer | 1, two Icarus runs, no corners | under 1 |
-| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 53 |
+| flow | 1, OpenROAD flow and two OpenSTA runs, no corners | 60 |
 
-The whole of .ci/run took 34.4 minutes (07:48 to 08:22 UTC), within the 45 minutes that the revision allows. The tests and the build took about a minute, the spec check of signoff/jamtank.toml 1929 s, its four planted fault cases that CI runs 30 s, and signoff/jamtank_oscillator.toml about 40 s. The spec check's runs add up to about 14,500 s. The CI run of commit a1bf21f, on the circuits of the previous issue, took 36.6 minutes, with 2050 s in the spec check and about 15,500 s in its runs; this revision adds no bench to CI and changes only device sizes and the tank lines' series L and R. That run was not repeated here, so how much of the difference comes from the machine's speed was not measured.
+The whole of .ci/run took 40.2 minutes (18:51 to 19:31 UTC), within the 45 minutes that the revision allows. The tests, the wide-line spacing and the build took about a minute, the spec check of signoff/jamtank.toml 2266 s, its four planted fault cases that CI runs 41 s, and signoff/jamtank_oscillator.toml about 33 s. The spec check's runs add up to about 16,700 s. The CI run of commit 01314d0 took 34.4 minutes, with 1929 s in the spec check and about 14,500 s in its runs. This revision moves the edges of 14 Metal3 gate straps by 0.025 um and adds the wide-line spacing measurement, which takes under a second. The longest runs of the coverage, band, wakeup, phase_noise and model benches took 8 to 28% longer than in that run, and the transient 2% less. That run was not repeated on this machine, so how much of the difference comes from the machine's speed was not measured.
 
 ## Running
 
