@@ -339,7 +339,7 @@ foreach {u bit} $UNITS {
     stack_rect [expr {$side * 6.4}] $y1 [expr {$side * 5.6}] $y2 3 5
     rect metal5 [expr {$side * 5.6}] $y1 [expr {$side * $uplate}] $y2
   }
-  # gate at both ends
+  # gate at both ends, 0.25 um clear of the wide drain and source bands (M3.e)
   set xb [dict get $BLINE b$bit]
   foreach {y1 y2} [list [expr {$by - 0.4}] [expr {$by + 0.27}] [expr {$bgt0 + 0.025}] [expr {$bgt0 + 0.7}]] {
     rect metal3 [expr {$xb - 0.3}] $y1 [expr {$sn + 0.1}] $y2
