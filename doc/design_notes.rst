@@ -553,3 +553,8 @@ The range grows with the bank's switched capacitance. Each attempt scales the sw
      - 2.5076; 2.5047 to 2.5118
 
 A single figure is the run without mismatch, and a range the eight samples. Attempt 1 met both ends with 1.2 and 7.2 MHz to spare, off centre. Attempt 2 missed at the top by 1.6 MHz at one sample. Attempt 3 moved both ends up more than the estimate and was not run with mismatch. The spread of the eight samples differed from one extraction to the next, from 3.9 to 9.3 MHz at the top edge, so attempt 4 keeps about 7 MHz at each end without mismatch and 4.3 and 4.7 MHz at the worst samples. On attempt 4 the coverage margin is at least 7.09 MHz at both passive crossings over both supplies and both temperatures (7.09 with slow transistors and fast passives at 1.08 V and -20 C, 7.56 with fast transistors and slow passives at 1.32 V and 85 C), and 7.58 to 15.33 MHz at the five corners. The larger steps take about 1.6 MHz from the overlap of bands 011 and 100 at slow, which sets the coverage margin there: it falls from 8.39 MHz (the coverage bench on the circuits of be2c854, run again) to 7.58 MHz, 9.7% of that listed miss. KVCO at fast_cold band 000 rises from 111.0 to 111.4 MHz/V (band bench), the start-up margin at slow is 2.376 and 2.349 at its worst sample (was 2.386 and 2.371), phase noise at fast band 000 is -114.16 dBc/Hz at its worst tune point (was -114.18), and power-down at fast 0.307 uA (was 0.306), each by signoff sim of signoff/jamtank.toml on attempt 4, extracted. make crossings on attempt 4 (commit 52c7206) met every row at the four crossings but the power-down stretch, which the fast corner misses too, and met the three rows of records/crossings.toml; the clean-clone CI run of commit 01314d0 gave the same figures for the rows above.
+
+Gate straps beside the bank switches' bands
+-------------------------------------------
+
+Each bank switch has its gate strapped on Metal3 at both ends, beside the Metal3 drain and source bands that carry the branch's current. Strap (0.695 um) and band (1.387 um) are both wider than 0.39 um and run side by side for 6.7 um, so the kit's M3.e asks 0.24 um between them, and they stood 0.225 um apart, 14 places in the seven branches. The sign-off's DRC passed them, because the kit's deck does not report a gap between two wide lines. The straps now end 0.25 um from the bands, with 0.02 um of Metal3 left beyond the Via2 bars, and make wide-spacing measures the wide-line rules on the built group in CI (README, Verification). The bands and the group's outline are unchanged, and the README gives the rows of the CI run at commit 675004a.

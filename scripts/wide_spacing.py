@@ -9,70 +9,48 @@ import sys
 
 import klayout.db as db
 
-# name, layer, least space, wider than, parallel run above (um)
-RULES = [("M1.e", (8, 0), 0.22, 0.3, 1.0), ("M1.f", (8, 0), 0.6, 10.0, 10.0)]
+from table import InputError, Parser, report, run
+from tank_wiring import Drawing
+
+# name, layer, least space, wider than, parallel run above (um), layer left out
+RULES = [("M1.e", (8, 0), 0.22, 0.3, 1.0, None), ("M1.f", (8, 0), 0.6, 10.0, 10.0, None)]
 for number, layer in ((2, 10), (3, 30), (4, 50), (5, 67)):
-    RULES += [(f"M{number}.e", (layer, 0), 0.24, 0.39, 1.0), (f"M{number}.f", (layer, 0), 0.6, 10.0, 10.0)]
-RULES.append(("TM2.bR", (134, 0), 5.0, 5.0, 50.0))
-INDUCTOR = (27, 0)
+    RULES += [(f"M{number}.e", (layer, 0), 0.24, 0.39, 1.0, None),
+              (f"M{number}.f", (layer, 0), 0.6, 10.0, 10.0, None)]
+RULES.append(("TM2.bR", (134, 0), 5.0, 5.0, 50.0, (27, 0)))
 
 
-def layer_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
-    region.merge()
-    return region
-
-
-def violations(layout, cell, layer, space, width, run):
-    dbu = layout.dbu
-    metal = layer_region(layout, cell, layer)
-    drawn = metal.count()
-    if layer == (134, 0):
-        metal -= layer_region(layout, cell, INDUCTOR)
+def gaps(drawing, layer, space, width, run, outside):
+    dbu = drawing.layout.dbu
+    metal = drawing.region(layer)
+    if outside:
+        metal = metal - drawing.region(outside)
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half)
     pairs = metal.separation_check(wide, round(space / dbu), False, db.Metrics.Projection, None,
                                    round(run / dbu) + 1, None, False)
     # both orders of a pair of wide lines mark the same gap
-    return drawn, list(pairs.polygons().merged().each())
-
-
-def measure(path, top):
-    layout = db.Layout()
-    layout.read(path)
-    cell = layout.cell(top)
-    if cell is None:
-        raise ValueError(f"{path}: no cell {top}")
-    counts, places, measured = {}, {}, 0
-    for name, layer, space, width, run in RULES:
-        drawn, found = violations(layout, cell, layer, space, width, run)
-        measured += drawn
-        counts[name] = len(found)
-        places[name] = [(box.center().x * layout.dbu, box.center().y * layout.dbu)
-                        for box in (marker.bbox() for marker in found)]
-    if measured == 0:
-        raise ValueError(f"{path}: no metal in {top}")
-    return counts, places
+    return [marker.bbox().center().to_dtype(dbu) for marker in pairs.polygons().merged().each()]
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: wide_spacing.py LAYOUT.gds TOPCELL", file=sys.stderr)
-        return 2
-    try:
-        counts, places = measure(argv[1], argv[2])
-    except Exception as error:
-        print(f"wide_spacing: {error}", file=sys.stderr)
-        return 2
-    for name, count in counts.items():
-        print(f"{name} = {count}")
-        for x, y in places[name]:
-            print(f"{name} at ({x:.3f}, {y:.3f})", file=sys.stderr)
-    return 1 if any(counts.values()) else 0
+    parser = Parser(prog="wide_spacing.py", description="space beside wide lines in a drawn GDS")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    drawing = Drawing(args.gds, args.cell)
+    if not any(drawing.region(rule[1]).count() for rule in RULES):
+        raise InputError(f"{args.gds}: no metal in {args.cell}")
+
+    found = {rule[0]: gaps(drawing, *rule[1:]) for rule in RULES}
+    report({name: len(places) for name, places in found.items()})
+    for name, places in found.items():
+        for place in places:
+            print(f"{name} at ({place.x:.3f}, {place.y:.3f})", file=sys.stderr)
+    total = sum(map(len, found.values()))
+    if total:
+        raise InputError(f"{total} gaps beside wide lines below the kit's space")
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    run(main)

@@ -88,26 +88,28 @@ def test_topmetal2_outside_an_inductor(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = run_command("wide_spacing.py", tmp_path / "none.gds", "top")
-    assert result.returncode == 2
+    assert result.returncode == 1
     assert result.stdout == ""
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "block.gds").write_bytes(b"\x00\x06\x00\x02garbled layout")
     result = run_command("wide_spacing.py", tmp_path / "block.gds", "top")
-    assert result.returncode == 2
+    assert result.returncode == 1
     assert result.stdout == ""
 
 
 def test_missing_cell_or_metal_fails(tmp_path):
     result, counts = measure(tmp_path, two_lines(METAL3, 0.7, 1.4, 0.3), top="other")
-    assert result.returncode == 2
+    assert result.returncode == 1
     assert counts == {}
     result, counts = measure(tmp_path, [((1, 0), 0, 0, 2, 2)])
-    assert result.returncode == 2
+    assert result.returncode == 1
     assert counts == {}
 
 
 @pytest.mark.parametrize("arguments", [(), ("block.gds",)])
 def test_wrong_arguments_fail(arguments):
-    assert run_command("wide_spacing.py", *arguments).returncode == 2
+    result = run_command("wide_spacing.py", *arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
